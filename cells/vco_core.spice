@@ -8,10 +8,6 @@ XVAR TANKP TANKN VTUNE VSS vco_varactor
 XBANK TANKP TANKN BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 VDD VSS vco_bank
 
 * fixed capacitance to centre the band, two halves in opposite sense
-XCF1 TANKP TANKN cap_cmim w=4.75u l=4.75u
-XCF2 TANKN TANKP cap_cmim w=4.75u l=4.75u
-
-* tank wiring, 40 fF a side (0.02 pF differential)
-XWP TANKP VSS cparasitic c=40f
-XWN TANKN VSS cparasitic c=40f
+XCF1 TANKP TANKN cap_cmim w=2.9u l=2.9u
+XCF2 TANKN TANKP cap_cmim w=2.9u l=2.9u
 .ends vco_core

@@ -35,7 +35,4 @@ XMW2 VTOP ENB2 D2 VDD sg13_lv_pmos w=24u l=0.13u ng=8 as=4.56p ad=5.46p ps=27.04
 XMS3 D3 VBP VDD VDD sg13_lv_pmos w=256u l=0.3u ng=64 as=49.84p ad=48.64p ps=288.9u pd=280.3u
 XMW3 VTOP ENB3 D3 VDD sg13_lv_pmos w=48u l=0.13u ng=16 as=9.12p ad=10.02p ps=54.08u pd=60.68u
 
-* VBP line across the slices, 30 fF; VTOP bus, 15 fF
-XWB VBP VSS cparasitic c=30f
-XWT VTOP VSS cparasitic c=15f
 .ends vco_header

@@ -23,7 +23,4 @@ XCN TANKP GATEN cap_cmim w=8u l=8u
 XRP GATEP VGP VSS rhigh w=0.5u l=8u
 XRN GATEN VGP VSS rhigh w=0.5u l=8u
 
-* bottom plate and gate wiring, 2 fF each
-XWP GATEP VSS cparasitic c=2f
-XWN GATEN VSS cparasitic c=2f
 .ends vco_pair
