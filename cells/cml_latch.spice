@@ -2,10 +2,8 @@
 .subckt cml_latch DP DN CKP CKN QP QN EN VBN VDD VSS wclock=8u wdata=6u whold=8u rload=2.8u tail=15 wswitch=16u
 
 * loads
-* The QN load is drawn 2% long on purpose: a noiseless simulation would
-* otherwise leave a divider in its balanced state forever.
 xr1 VDD QP VSS rppd w=1u l={rload}
-xr2 VDD QN VSS rppd w=1u l={1.02*rload}
+xr2 VDD QN VSS rppd w=1u l={rload}
 
 * track pair
 xm1 QN DP TRACK VSS sg13_lv_nmos w={wdata} l=0.13u as={wdata*0.34u} ad={wdata*0.34u} ps={2*(wdata+0.34u)} pd={2*(wdata+0.34u)}

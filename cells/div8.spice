@@ -2,8 +2,10 @@
 .subckt div8 INP INN OUTP OUTN VBN TEST_EN VDD VSS
 
 * first stage, clocked at the carrier
-xa1 A2N A2P INP INN A1P A1N TEST_EN VBN VDD VSS cml_latch wclock=6u wdata=10u whold=8u rload=3.2u tail=18 wswitch=20u
-xa2 A1P A1N INN INP A2P A2N TEST_EN VBN VDD VSS cml_latch wclock=6u wdata=10u whold=8u rload=3.2u tail=18 wswitch=20u
+* Its loads set where it free-runs: at 3.2u it could not follow 5.25 GHz below
+* 475 mVpp at fast, above the LO detector's release; at 4.4u it lost slow_hot.
+xa1 A2N A2P INP INN A1P A1N TEST_EN VBN VDD VSS cml_latch wclock=6u wdata=10u whold=8u rload=3.8u tail=18 wswitch=20u
+xa2 A1P A1N INN INP A2P A2N TEST_EN VBN VDD VSS cml_latch wclock=6u wdata=10u whold=8u rload=3.8u tail=18 wswitch=20u
 
 * Each later stage takes its clock through a level shift, because its clock
 * pair would sit in triode at the previous stage's output common mode. The
