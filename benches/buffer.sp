@@ -1,5 +1,9 @@
 kultank LO buffer: swing at both ends of the band, TEST_EN on and off
 
+* the VCO's upper levels, above the drawn core
+.include $ROOT/cells/vco.spice
+.include $ROOT/cells/kultank.spice
+
 * supplies and bias, 1 ns ramp
 vsupply supply_source 0 pwl(0 0 1n {vdd})
 rsupply supply_source vdd 0.2

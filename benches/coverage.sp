@@ -16,30 +16,43 @@ rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
 rtrim3 high_source trim3 1k
 
-* code schedule: a 10 ns lead at code 0, then 3 ns at VTUNE 0.2 V and 3 ns at 1.0 V
-* for each of 0-4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59-63
-vbank0 bank0_source 0 pwl(0n 0 16n 0 16.1n {vdd} 22n {vdd} 22.1n 0 28n 0 28.1n {vdd} 34n {vdd}
-+ 34.1n 0 40n 0 40.1n {vdd} 46n {vdd} 46.1n 0 52n 0 52.1n {vdd} 58n {vdd} 58.1n 0 64n 0 64.1n {vdd}
-+ 70n {vdd} 70.1n 0 76n 0 76.1n {vdd} 82n {vdd} 82.1n 0 88n 0 88.1n {vdd} 94n {vdd} 94.1n 0 100n 0
-+ 100.1n {vdd} 106n {vdd} 106.1n 0 112n 0 112.1n {vdd} 118n {vdd} 118.1n 0 124n 0 124.1n {vdd})
-vbank1 bank1_source 0 pwl(0n 0 22n 0 22.1n {vdd} 34n {vdd} 34.1n 0 40n 0 40.1n {vdd} 46n {vdd}
-+ 46.1n 0 52n 0 52.1n {vdd} 58n {vdd} 58.1n 0 64n 0 64.1n {vdd} 70n {vdd} 70.1n 0 76n 0 76.1n {vdd}
-+ 82n {vdd} 82.1n 0 88n 0 88.1n {vdd} 94n {vdd} 94.1n 0 100n 0 100.1n {vdd} 106n {vdd} 106.1n 0
-+ 118n 0 118.1n {vdd})
-vbank2 bank2_source 0 pwl(0n 0 34n 0 34.1n {vdd} 46n {vdd} 46.1n 0 52n 0 52.1n {vdd} 58n {vdd}
-+ 58.1n 0 64n 0 64.1n {vdd} 70n {vdd} 70.1n 0 76n 0 76.1n {vdd} 82n {vdd} 82.1n 0 88n 0 88.1n {vdd}
-+ 94n {vdd} 94.1n 0 106n 0 106.1n {vdd})
-vbank3 bank3_source 0 pwl(0n 0 46n 0 46.1n {vdd} 58n {vdd} 58.1n 0 64n 0 64.1n {vdd} 70n {vdd}
-+ 70.1n 0 76n 0 76.1n {vdd} 82n {vdd} 82.1n 0 94n 0 94.1n {vdd})
-vbank4 bank4_source 0 pwl(0n 0 58n 0 58.1n {vdd} 70n {vdd} 70.1n 0 82n 0 82.1n {vdd})
-vbank5 bank5_source 0 pwl(0n 0 70n 0 70.1n {vdd})
+* Code schedule: a lead at code 0 in which the core settles at every corner
+* and sample, then each of codes 0-4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56,
+* 59-63 for one period, VTUNE at 0.2 V and then 1.0 V. The half at 0.2 V is
+* the longer one, because the bank plates that a code turns off settle there.
+.param lead = 30n
+.param low_half = 4.5n
+.param high_half = 3n
+.param period = {low_half + high_half}
+.func t(index) {lead + index * period}
+vbank0 bank0_source 0 pwl(0 0 {t(1)} 0 {t(1)+100p} {vdd} {t(2)} {vdd} {t(2)+100p} 0 {t(3)} 0
++ {t(3)+100p} {vdd} {t(4)} {vdd} {t(4)+100p} 0 {t(5)} 0 {t(5)+100p} {vdd} {t(6)} {vdd} {t(6)+100p} 0
++ {t(7)} 0 {t(7)+100p} {vdd} {t(8)} {vdd} {t(8)+100p} 0 {t(9)} 0 {t(9)+100p} {vdd} {t(10)} {vdd}
++ {t(10)+100p} 0 {t(11)} 0 {t(11)+100p} {vdd} {t(12)} {vdd} {t(12)+100p} 0 {t(13)} 0 {t(13)+100p}
++ {vdd} {t(14)} {vdd} {t(14)+100p} 0 {t(15)} 0 {t(15)+100p} {vdd} {t(16)} {vdd} {t(16)+100p} 0
++ {t(17)} 0 {t(17)+100p} {vdd} {t(18)} {vdd} {t(18)+100p} 0 {t(19)} 0 {t(19)+100p} {vdd})
+vbank1 bank1_source 0 pwl(0 0 {t(2)} 0 {t(2)+100p} {vdd} {t(4)} {vdd} {t(4)+100p} 0 {t(5)} 0
++ {t(5)+100p} {vdd} {t(6)} {vdd} {t(6)+100p} 0 {t(7)} 0 {t(7)+100p} {vdd} {t(8)} {vdd} {t(8)+100p} 0
++ {t(9)} 0 {t(9)+100p} {vdd} {t(10)} {vdd} {t(10)+100p} 0 {t(11)} 0 {t(11)+100p} {vdd} {t(12)} {vdd}
++ {t(12)+100p} 0 {t(13)} 0 {t(13)+100p} {vdd} {t(14)} {vdd} {t(14)+100p} 0 {t(15)} 0 {t(15)+100p}
++ {vdd} {t(16)} {vdd} {t(16)+100p} 0 {t(18)} 0 {t(18)+100p} {vdd})
+vbank2 bank2_source 0 pwl(0 0 {t(4)} 0 {t(4)+100p} {vdd} {t(6)} {vdd} {t(6)+100p} 0 {t(7)} 0
++ {t(7)+100p} {vdd} {t(8)} {vdd} {t(8)+100p} 0 {t(9)} 0 {t(9)+100p} {vdd} {t(10)} {vdd} {t(10)+100p}
++ 0 {t(11)} 0 {t(11)+100p} {vdd} {t(12)} {vdd} {t(12)+100p} 0 {t(13)} 0 {t(13)+100p} {vdd} {t(14)}
++ {vdd} {t(14)+100p} 0 {t(16)} 0 {t(16)+100p} {vdd})
+vbank3 bank3_source 0 pwl(0 0 {t(6)} 0 {t(6)+100p} {vdd} {t(8)} {vdd} {t(8)+100p} 0 {t(9)} 0
++ {t(9)+100p} {vdd} {t(10)} {vdd} {t(10)+100p} 0 {t(11)} 0 {t(11)+100p} {vdd} {t(12)} {vdd}
++ {t(12)+100p} 0 {t(14)} 0 {t(14)+100p} {vdd})
+vbank4 bank4_source 0 pwl(0 0 {t(8)} 0 {t(8)+100p} {vdd} {t(10)} {vdd} {t(10)+100p} 0 {t(12)} 0
++ {t(12)+100p} {vdd})
+vbank5 bank5_source 0 pwl(0 0 {t(10)} 0 {t(10)+100p} {vdd})
 rbank0 bank0_source bank0 1k
 rbank1 bank1_source bank1 1k
 rbank2 bank2_source bank2 1k
 rbank3 bank3_source bank3 1k
 rbank4 bank4_source bank4 1k
 rbank5 bank5_source bank5 1k
-vtune tune_source 0 pulse(0.2 1.0 13n 100p 100p 2.9n 6n)
+vtune tune_source 0 pulse(0.2 1.0 {lead + low_half} 100p 100p {high_half - 100p} {period})
 rtune tune_source vtune 1k
 
 * core, bias and coil
@@ -82,7 +95,7 @@ set wr_vecnames
 * stops. The diode loads VTUNE alone, so its junction potential is held at the
 * model's value instead (tlevc = 1 with tpb = 0).
 altermod d.xcore.xvar.xv.dsubw tlevc=1
-tran 2p 130n 0 2p
+tran 2p 180n 0 2p
 let tank = v(tankp) - v(tankn)
 let tune = v(vtune)
 let bit0 = v(bank0)

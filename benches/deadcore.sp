@@ -1,5 +1,9 @@
 kultank dead core: tank shorted, the counter must read zero and fail
 
+* the VCO's upper levels, above the drawn core
+.include $ROOT/cells/vco.spice
+.include $ROOT/cells/kultank.spice
+
 * supplies, 1 ns ramp
 vvdd vdd_source 0 pwl(0 0 0.1n 0 1.1n {vdd})
 rvdd vdd_source vdd 0.2
@@ -38,6 +42,14 @@ xshort xdut.tankp high_source xdut.tankn 0 sg13_lv_nmos w=200u l=0.13u ng=20
 * The core starts from its own noise: the tank's thermal noise from .noise,
 * as a seeded current of 20 ps Gaussian steps (sigma 1.52 uA) across the tank.
 inoise xdut.tankn xdut.tankp trrandom(2 20p 0 1.52u)
+
+* Kick every latch once VBN is up: the latch loads are equal, so a noiseless run would stay balanced
+ikick_a1 xdut.xvco.xdivider.a1n xdut.xvco.xdivider.a1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_a2 xdut.xvco.xdivider.a2n xdut.xvco.xdivider.a2p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_b1 xdut.xvco.xdivider.b1n xdut.xvco.xdivider.b1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_b2 xdut.xvco.xdivider.b2n xdut.xvco.xdivider.b2p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_d1 xdut.xvco.xdivider.d1n xdut.xvco.xdivider.d1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_d2 xdut.xvco.div_n xdut.xvco.div_p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
 
 * aggressor coil idle in its 50 ohm amplifier
 ragg aggp 0 50

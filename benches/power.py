@@ -67,6 +67,8 @@ def average(time, value, start, stop):
 ANALOG_DECK = """kultank power: analog circuit at {corner}, test path on
 .include {header}
 .include {netlist}
+.include {root}/cells/vco.spice
+.include {root}/cells/kultank.spice
 
 * supplies, 1 ns ramp
 vvdd vdd_source 0 pwl(0 0 0.1n 0 1.1n {{vdd}})
@@ -105,6 +107,14 @@ xmix_p lo_p 0 cap_cmim w=7.3u l=7.3u
 xmix_n lo_n 0 cap_cmim w=7.3u l=7.3u
 xclock_load clk_div 0 cparasitic c=4f
 
+* Kick every latch once VBN is up: the latch loads are equal, so a noiseless run would stay balanced
+ikick_a1 xdut.xvco.xdivider.a1n xdut.xvco.xdivider.a1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_a2 xdut.xvco.xdivider.a2n xdut.xvco.xdivider.a2p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_b1 xdut.xvco.xdivider.b1n xdut.xvco.xdivider.b1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_b2 xdut.xvco.xdivider.b2n xdut.xvco.xdivider.b2p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_d1 xdut.xvco.xdivider.d1n xdut.xvco.xdivider.d1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_d2 xdut.xvco.div_n xdut.xvco.div_p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+
 .save v(lo_p) v(lo_n) v(vdd_source) v(vddd_source) i(vvdd) i(vvddd)
 
 .control
@@ -121,9 +131,9 @@ wrdata analog.data lo p_vdd p_vddd
 """
 
 
-def analog(corner, header, netlist):
+def analog(corner, header, netlist, root):
     with open("analog.sp", "w") as handle:
-        handle.write(ANALOG_DECK.format(corner=corner, header=header, netlist=netlist, stop=ANALOG_STOP))
+        handle.write(ANALOG_DECK.format(corner=corner, header=header, netlist=netlist, root=root, stop=ANALOG_STOP))
     run_ngspice("analog.sp", "analog.log")
     columns = strictly_increasing(read_wrdata("analog.data"))
     time = column(columns, "time")
@@ -352,7 +362,7 @@ def main():
     netlist = environment("SIGNOFF_NETLIST")
     os.chdir(environment("SIGNOFF_DIR"))
 
-    carrier, supply, digital = analog(corner, header, netlist)
+    carrier, supply, digital = analog(corner, header, netlist, root)
     counter_power, cells, transistors = counter(corner, header, root, carrier)
 
     analog_mw = (supply + digital) * 1e3

@@ -17,9 +17,9 @@ rbank5 high_source bank5 1k
 vtune tune_source 0 0.6
 rtune tune_source vtune 1k
 
-* TRIM = 7, stepped to 8 at 25 ns with 100 ps edges
-vtrim_low trim_low_source 0 pwl(0 0 1n {vdd} 25n {vdd} 25.1n 0)
-vtrim_high trim_high_source 0 pwl(0 0 25n 0 25.1n {vdd})
+* TRIM = 7, stepped to 8 at 80 ns with 100 ps edges, once the start-up has settled
+vtrim_low trim_low_source 0 pwl(0 0 1n {vdd} 80n {vdd} 80.1n 0)
+vtrim_high trim_high_source 0 pwl(0 0 80n 0 80.1n {vdd})
 rtrim0 trim_low_source trim0 1k
 rtrim1 trim_low_source trim1 1k
 rtrim2 trim_low_source trim2 1k
@@ -67,7 +67,7 @@ set wr_vecnames
 * stops. The diode loads VTUNE alone, so its junction potential is held at the
 * model's value instead (tlevc = 1 with tpb = 0).
 altermod d.xcore.xvar.xv.dsubw tlevc=1
-tran 2p 36n 0 2p
+tran 2p 91n 0 2p
 let tank = v(tankp) - v(tankn)
 wrdata startup.data tank
 .endc

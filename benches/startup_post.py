@@ -8,20 +8,30 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from measure import MeasureError  # noqa: E402
-from measure.envelope import envelope, t90  # noqa: E402
+from measure.envelope import envelope, growth, t90  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 
 RAMP = 0.0
-STEP = 25e-9
-STOP = 36e-9
+STEP = 80e-9
+STOP = 91e-9
 BEFORE = 3e-9
 TAIL = 4e-9
+
+# The final amplitude is read over the last 5 ns before the TRIM step, and
+# must be steady there: a core still growing would otherwise set its own,
+# too low, final value and a t90 that looks met.
+FINAL = 5e-9
+GROWTH_LIMIT = 0.01
 
 
 def figures(t, tank):
     if t[-1] < STOP - 0.1e-9:
         raise MeasureError(f"transient ends at {t[-1] * 1e9:.1f} ns, before {STOP * 1e9:.0f} ns")
-    rise = t90(t, tank, RAMP, STEP)
+    change = growth(t, tank, STEP - FINAL, STEP)
+    if abs(change) > GROWTH_LIMIT:
+        raise MeasureError(f"envelope moves {100 * change:+.1f}% over the {FINAL * 1e9:.0f} ns before the TRIM step; "
+                           "the core has not settled")
+    rise = t90(t, tank, RAMP, STEP, FINAL)
     mids, swings = envelope(t, tank)
     before = swings[(mids > STEP - BEFORE) & (mids < STEP)]
     after = swings[mids > STEP]

@@ -1,5 +1,9 @@
 kultank whole circuit from a supply ramp, test counter through d_cosim
 
+* the VCO's upper levels, above the drawn core
+.include $ROOT/cells/vco.spice
+.include $ROOT/cells/kultank.spice
+
 * supplies, 1 ns ramp
 vvdd vdd_source 0 pwl(0 0 0.1n 0 1.1n {vdd})
 rvdd vdd_source vdd 0.2
@@ -33,6 +37,14 @@ xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
 * The core starts from its own noise: the tank's thermal noise from .noise,
 * as a seeded current of 20 ps Gaussian steps (sigma 1.52 uA) across the tank.
 inoise xdut.tankn xdut.tankp trrandom(2 20p 0 1.52u)
+
+* Kick every latch once VBN is up: the latch loads are equal, so a noiseless run would stay balanced
+ikick_a1 xdut.xvco.xdivider.a1n xdut.xvco.xdivider.a1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_a2 xdut.xvco.xdivider.a2n xdut.xvco.xdivider.a2p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_b1 xdut.xvco.xdivider.b1n xdut.xvco.xdivider.b1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_b2 xdut.xvco.xdivider.b2n xdut.xvco.xdivider.b2p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_d1 xdut.xvco.xdivider.d1n xdut.xvco.xdivider.d1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
+ikick_d2 xdut.xvco.div_n xdut.xvco.div_p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
 
 * aggressor coil idle in its 50 ohm amplifier
 ragg aggp 0 50

@@ -27,6 +27,25 @@ def envelope(t, v):
     return np.array(mids), np.array(swings)
 
 
+def growth(t, v, t_start, t_stop):
+    """Change of the envelope across a window, as a share of its mean.
+
+    A straight line is fitted to the period swings inside the window, so one
+    odd period does not decide it. Positive for a growing envelope.
+    """
+    if t_stop <= t_start:
+        raise MeasureError(f"window {t_start:g} to {t_stop:g} s is empty")
+    mids, swings = envelope(t, v)
+    keep = (mids >= t_start) & (mids <= t_stop)
+    if keep.sum() < 4:
+        raise MeasureError(f"{int(keep.sum())} periods between {t_start:g} and {t_stop:g} s; no envelope trend")
+    slope, _ = np.polyfit(mids[keep], swings[keep], 1)
+    mean = float(swings[keep].mean())
+    if mean <= 0:
+        raise MeasureError("no swing inside the window")
+    return float(slope * (t_stop - t_start) / mean)
+
+
 def t90(t, v, t_ref, t_stop, final_span=None):
     """Time after t_ref from which the envelope stays at or above 90% of its final value.
 

@@ -44,3 +44,9 @@ def frequency(t, v, t_start, t_stop, level=0.0):
     if len(edges) < 3:
         raise MeasureError(f"{len(edges)} rising crossings between {t_start:g} and {t_stop:g} s; no oscillation")
     return (len(edges) - 1) / (edges[-1] - edges[0])
+
+
+def drift(t, v, t_start, t_stop, level=0.0):
+    """Frequency over the second half of a window less that over its first half."""
+    middle = 0.5 * (t_start + t_stop)
+    return frequency(t, v, middle, t_stop, level) - frequency(t, v, t_start, middle, level)

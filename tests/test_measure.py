@@ -5,8 +5,8 @@ import pytest
 
 from measure import MeasureError
 from measure.coverage import fill_codes, gap, gap_overlap, overlaps
-from measure.envelope import envelope, t90
-from measure.freq import crossings, frequency
+from measure.envelope import envelope, growth, t90
+from measure.freq import crossings, drift, frequency
 from measure.spur import spur_dbc
 from measure.wave import column, read_wrdata, strictly_increasing
 
@@ -59,6 +59,17 @@ def test_bad_time_fails():
         crossings([0.0, 1.0], [0.0])
 
 
+def test_drift_of_a_chirp_and_its_sign():
+    t = uneven_time(4e-9, 2e-12)
+    rate = 10e6 / 1e-9
+    up = np.sin(2 * np.pi * (5e9 * t + 0.5 * rate * t ** 2))
+    down = np.sin(2 * np.pi * (5e9 * t - 0.5 * rate * t ** 2))
+    assert drift(t, up, 0.5e-9, 3.5e-9) == pytest.approx(15e6, abs=0.5e6)
+    assert drift(t, down, 0.5e-9, 3.5e-9) == pytest.approx(-15e6, abs=0.5e6)
+    steady = np.sin(2 * np.pi * 5e9 * t)
+    assert abs(drift(t, steady, 0.5e-9, 3.5e-9)) < 0.2e6
+
+
 # envelope
 
 def test_envelope_of_steady_sine():
@@ -66,6 +77,18 @@ def test_envelope_of_steady_sine():
     v = 0.35 * np.sin(2 * np.pi * 5e9 * t)
     _, swings = envelope(t, v)
     assert np.median(swings) == pytest.approx(0.7, rel=5e-3)
+
+
+def test_growth_of_a_ramped_envelope_and_its_sign():
+    t = uneven_time(4e-9, 2e-12)
+    rising = (0.4 + 0.1 * t / 4e-9) * np.sin(2 * np.pi * 5e9 * t)
+    falling = (0.5 - 0.1 * t / 4e-9) * np.sin(2 * np.pi * 5e9 * t)
+    assert growth(t, rising, 1e-9, 3e-9) == pytest.approx(0.05 / 0.45, rel=0.05)
+    assert growth(t, falling, 1e-9, 3e-9) == pytest.approx(-0.05 / 0.45, rel=0.05)
+    steady = 0.4 * np.sin(2 * np.pi * 5e9 * t)
+    assert abs(growth(t, steady, 1e-9, 3e-9)) < 0.002
+    with pytest.raises(MeasureError, match="no envelope trend"):
+        growth(t, steady, 1e-9, 1.5e-9)
 
 
 def test_t90_of_exponential_growth():
