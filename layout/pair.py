@@ -1,0 +1,236 @@
+"""The cross-coupled pairs, their gate coupling and bias, the fixed capacitors and the varactor."""
+
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+
+import kit  # noqa: E402
+
+PITCH = 0.51          # gate pitch of the PCells at l = 0.13 um
+STRIP = 0.15          # centre of the first S/D strip from the PCell origin
+PAD = 0.145           # half width of a Metal1 pad under a Via1
+
+NMOS_FINGER = 3.8
+NMOS_UNITS = 10       # two fingers each, alternating XMN1 and XMN2
+PMOS_FINGER = 2.5
+PMOS_UNITS = 8
+
+# Metal2 lines over a row, drain A, source, drain B: the space beside a wide line
+LINE_SPACE = 0.28
+LINE_EDGE = 0.05
+
+
+def strip_x(x0, index):
+    return x0 + STRIP + PITCH * index
+
+
+def interdigitated(cell, model, units, finger, y0, nets):
+    """A row of two-finger units sharing their drains, alternating A and B, a dummy at each end.
+
+    nets holds drain_a, drain_b, gate_a, gate_b and source. Gates of A are
+    bridged and contacted above the row and those of B below it, so the row
+    is point-symmetric about its centre, which gives both drains the same
+    wiring. Returns the row's x0, its Metal2 lines and its gate bars.
+    """
+    layout = cell.layout()
+    fingers = 2 * units + 2
+    device = kit.device(layout, model, w=f"{finger * fingers:.4g}u", l="0.13u", ng=fingers)
+    width = PITCH * fingers + 0.30
+    x0 = -width / 2
+    kit.place(cell, device, x0, y0)
+    top = y0 + finger
+    lines = {}
+    line = (finger - 2 * LINE_EDGE - 2 * LINE_SPACE) / 3
+    for number, key in enumerate(("drain_a", "source", "drain_b")):
+        y1 = y0 + LINE_EDGE + number * (line + LINE_SPACE)
+        y2 = y1 + line
+        lines[key] = (y1, y2)
+        kit.rect(cell, "Metal2", strip_x(x0, 0) - PAD, y1, strip_x(x0, fingers) + PAD, y2)
+
+    # sources and outer strips on the source line, drains on their own
+    for index in range(fingers + 1):
+        if index % 2 or index in (0, fingers):
+            key = "source"
+        else:
+            key = "drain_a" if (index // 2 - 1) % 2 == 0 else "drain_b"
+        centre = strip_x(x0, index)
+        kit.cuts(cell, "Metal1", centre - PAD, *lines[key][:1], centre + PAD, lines[key][1])
+
+    # gate bridges, A above and B below
+    bars = {"gate_a": [], "gate_b": []}
+    for unit in range(units):
+        first = 1 + 2 * unit
+        above = unit % 2 == 0
+        centre = strip_x(x0, first + 1)
+        left = x0 + 0.34 + PITCH * first
+        right = left + PITCH + 0.13
+        if above:
+            kit.rect(cell, "GatPoly", left, top + 0.07, right, top + 0.48)
+            kit.rect(cell, "Cont", centre - 0.08, top + 0.25, centre + 0.08, top + 0.41)
+            bars["gate_a"].append(centre)
+        else:
+            kit.rect(cell, "GatPoly", left, y0 - 0.48, right, y0 - 0.07)
+            kit.rect(cell, "Cont", centre - 0.08, y0 - 0.41, centre + 0.08, y0 - 0.25)
+            bars["gate_b"].append(centre)
+    gate_a = (min(bars["gate_a"]) - 0.18, top + 0.2, max(bars["gate_a"]) + 0.18, top + 0.46)
+    gate_b = (min(bars["gate_b"]) - 0.18, y0 - 0.46, max(bars["gate_b"]) + 0.18, y0 - 0.2)
+    kit.rect(cell, "Metal1", *gate_a)
+    kit.rect(cell, "Metal1", *gate_b)
+
+    # dummies, tied to the outer strips: the left one contacted above, the right one below
+    for finger_index, strip, y1, y2 in ((0, 0, top + 0.07, top + 0.48),
+                                        (fingers - 1, fingers, y0 - 0.48, y0 - 0.07)):
+        poly = x0 + 0.34 + PITCH * finger_index + 0.065
+        pad_low, pad_high = (top + 0.2, top + 0.46) if strip == 0 else (y0 - 0.46, y0 - 0.2)
+        kit.rect(cell, "GatPoly", poly - 0.15, y1, poly + 0.15, y2)
+        kit.rect(cell, "Cont", poly - 0.08, pad_low + 0.05, poly + 0.08, pad_high - 0.05)
+        kit.rect(cell, "Metal1", poly - 0.18, pad_low, poly + 0.18, pad_high)
+        outer = strip_x(x0, strip)
+        kit.rect(cell, "Metal1", outer - 0.08, min(pad_low, top if strip == 0 else y0),
+                 outer + 0.08, max(pad_high, top if strip == 0 else y0))
+    return x0, lines, gate_a, gate_b
+
+
+# heights of the parts, from the bottom of the block
+VGP_LINE = (0.2, 0.6)
+VARACTOR = 1.0
+FIXED = (5.6, 12.0)       # XCF1 and XCF2 MIM bottoms, stacked
+FIXED_SIZE = 2.9
+NMOS_Y = 19.0
+PMOS_Y = 25.6
+COUPLING = (6.0, 8.0)     # XCN and XCP MIM bottom and size
+COUPLING_X = 13.0         # inner edge of their MIMs
+RHIGH_X = 23.5
+GATE_ROUTE = 12.4         # inner edge of the Metal3 routes from the MIM bottom plates
+VSS_RAIL = 58.0
+VTOP_PAD = (52.0, 56.0)
+EDGE = 50.0
+
+
+def draw(layout):
+    cell = layout.create_cell("pair")
+
+    # varactor across the axis, G1 on the TANKP side
+    varactor = kit.device(layout, "SVaricap", w="9.74u", l="0.3u", Nx=2)
+    box = varactor.dbbox()
+    middle = 0.5 * (box.bottom + box.top)
+    cell.insert(kit.db.CellInstArray(varactor.cell_index(),
+                                     kit.db.Trans(3, False, kit.um(-middle), kit.um(VARACTOR + box.right))))
+    # G1 and G2 bars land at |x| 5.115 to 5.375, y 0.59 to 2.5 above the varactor's bottom
+    gate_low, gate_high = VARACTOR + 0.59, VARACTOR + 1.89
+    for sign in (-1, 1):
+        kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * 8.5, gate_high)
+        kit.stack(cell, "Metal1", "TopMetal1", sign * 6.0, gate_low, sign * 8.5, gate_high)
+    # well contact at the varactor's top, out to the edge as VTUNE
+    tune = (VARACTOR + 2.72, VARACTOR + 3.01)
+    kit.rect(cell, "Metal1", -0.48, VARACTOR + 2.76, 0.48, tune[1])
+    kit.cuts(cell, "Metal1", -0.3, tune[0], 0.3, tune[1])
+    kit.rect(cell, "Metal2", -0.3, tune[0], EDGE, tune[1])
+
+    # fixed capacitors, XCF1 (top plate TANKP) left and XCF2 (top plate TANKN) right,
+    # each bottom plate carried across on Metal5 to the other side
+    fixed = kit.device(layout, "cmim", w=f"{FIXED_SIZE}u", l=f"{FIXED_SIZE}u")
+    for sign, bottom in ((-1, FIXED[0]), (1, FIXED[1])):
+        left = sign * 7.0 - FIXED_SIZE / 2
+        kit.place(cell, fixed, left, bottom)
+        inner = -sign * 4.5
+        outer = -sign * 9.5
+        plate_edge = left + (FIXED_SIZE + 0.6 if sign < 0 else -0.6)
+        strip = (bottom + FIXED_SIZE / 2 - 0.9, bottom + FIXED_SIZE / 2 + 0.9)
+        kit.rect(cell, "Metal5", plate_edge, strip[0], outer, strip[1])
+        kit.cuts(cell, "Metal5", inner, strip[0], outer, strip[1])
+
+    # pairs
+    nmos_x0, nmos_lines, nmos_a, nmos_b = interdigitated(cell, "nmos", NMOS_UNITS, NMOS_FINGER, NMOS_Y, None)
+    pmos_x0, pmos_lines, pmos_a, pmos_b = interdigitated(cell, "pmos", PMOS_UNITS, PMOS_FINGER, PMOS_Y, None)
+    for x0, lines, gate_a, gate_b, top in ((nmos_x0, nmos_lines, nmos_a, nmos_b, NMOS_Y + NMOS_FINGER),
+                                          (pmos_x0, pmos_lines, pmos_a, pmos_b, PMOS_Y + PMOS_FINGER)):
+        # drain A and the bridge bar of B are TANKP, on the left; the rest mirrored
+        low = lines["drain_a"]
+        kit.rect(cell, "Metal2", -8.5, low[0], x0 + 0.2, low[1])
+        stack_a = (min(gate_b[1] - 0.34, low[1] - 1.3), low[1])
+        kit.stack(cell, "Metal2", "TopMetal1", -8.5, stack_a[0], -6.5, stack_a[1])
+        high = lines["drain_b"]
+        kit.rect(cell, "Metal2", -x0 - 0.2, high[0], 8.5, high[1])
+        stack_b = (high[0], max(gate_a[3] + 0.34, high[0] + 1.3))
+        kit.stack(cell, "Metal2", "TopMetal1", 6.5, stack_b[0], 8.5, stack_b[1])
+    # NMOS gates: B bar (TANKP) left into the TANKP stack, A bar (TANKN) right
+    kit.rect(cell, "Metal1", -8.3, nmos_b[1], nmos_b[2], nmos_b[3])
+    kit.cuts(cell, "Metal1", -8.3, nmos_b[1] - 0.02, -6.7, nmos_b[3] + 0.02)
+    kit.rect(cell, "Metal1", nmos_a[0], nmos_a[1], 8.3, nmos_a[3])
+    kit.cuts(cell, "Metal1", 6.7, nmos_a[1] - 0.02, 8.3, nmos_a[3] + 0.02)
+
+    # NMOS sources: the VSS rail, with a tie at each end of the row
+    source = nmos_lines["source"]
+    kit.rect(cell, "Metal2", -VSS_RAIL, source[0], VSS_RAIL, source[1])
+    tap = kit.device(layout, "ptap1", w="1u", l=f"{NMOS_FINGER}u")
+    for sign in (-1, 1):
+        kit.place(cell, tap, sign * 10.5 - 0.5, NMOS_Y)
+        kit.cuts(cell, "Metal1", sign * 10.5 - 0.42, source[0], sign * 10.5 + 0.42, source[1])
+
+    # PMOS well, its tap above the row, and the sources: VTOP out to the pads at both sides
+    top = PMOS_Y + PMOS_FINGER
+    kit.rect(cell, "NWell", pmos_x0 - 1.0, PMOS_Y - 0.9, -pmos_x0 + 1.0, top + 2.1)
+    well_tap = kit.device(layout, "ntap1", w="12u", l="1u")
+    kit.place(cell, well_tap, -6.0, top + 0.9)
+    kit.stack(cell, "Metal1", "Metal3", -2.7, top + 0.93, 2.7, top + 1.87)
+    vtop = pmos_lines["source"]
+    kit.rect(cell, "Metal3", -2.7, vtop[0], 2.7, top + 1.87)
+    kit.cuts(cell, "Metal2", -2.7, vtop[0], 2.7, vtop[1])
+    pad = (vtop[0] - 0.55, vtop[1] + 0.55)
+    for sign in (-1, 1):
+        kit.rect(cell, "Metal2", 0, vtop[0], sign * VTOP_PAD[1], vtop[1])
+        kit.stack(cell, "Metal2", "TopMetal1", sign * VTOP_PAD[0], pad[0], sign * VTOP_PAD[1], pad[1])
+
+    # coupling capacitors: XCN (TANKP to GATEN) left, XCP (TANKN to GATEP) right
+    coupling = kit.device(layout, "cmim", w=f"{COUPLING[1]}u", l=f"{COUPLING[1]}u")
+    resistor = kit.device(layout, "rhigh", w="0.5u", l="8u")
+    cap_top = COUPLING[0] + COUPLING[1]
+    for sign, bar, reach in ((-1, pmos_b, pmos_b), (1, pmos_a, pmos_a)):
+        left = -COUPLING_X - COUPLING[1] if sign < 0 else COUPLING_X
+        kit.place(cell, coupling, left, COUPLING[0])
+        route = sorted((sign * GATE_ROUTE, sign * (GATE_ROUTE + 0.6)))
+        # bottom plate down to Metal3, up beside the rows to the gate bar
+        kit.stack(cell, "Metal3", "Metal5", route[0], cap_top - 1.0, route[1], cap_top - 0.2)
+        kit.rect(cell, "Metal3", route[0], cap_top - 1.0, route[1], bar[3] + 0.05)
+        kit.stack(cell, "Metal1", "Metal3", route[0], bar[1] - 0.05, route[1], bar[3] + 0.05)
+        if sign < 0:
+            kit.rect(cell, "Metal1", route[0], bar[1], bar[2], bar[3])
+        else:
+            kit.rect(cell, "Metal1", bar[0], bar[1], route[1], bar[3])
+
+        # gate bias resistor: its upper end to the plate's route, its lower end to VGP
+        x = sign * RHIGH_X - 0.25
+        kit.place(cell, resistor, x, COUPLING[0])
+        upper = COUPLING[0] + 8.15
+        kit.stack(cell, "Metal1", "Metal3", x + 0.02, upper, x + 0.48, upper + 0.26 + 0.1)
+        kit.rect(cell, "Metal3", x + 0.25, upper, sign * (GATE_ROUTE + 0.3), upper + 0.36)
+        lower = COUPLING[0] - 0.41
+        kit.rect(cell, "Metal1", x + 0.02, VGP_LINE[0], x + 0.48, lower + 0.26)
+        kit.cuts(cell, "Metal1", x + 0.02, VGP_LINE[0], x + 0.48, VGP_LINE[1])
+    kit.rect(cell, "Metal2", -RHIGH_X - 0.25, VGP_LINE[0], EDGE, VGP_LINE[1])
+
+    # tank bars on TopMetal1 under the trunks, and straps out to the coupling capacitors
+    plane_top = top + 0.9
+    for sign in (-1, 1):
+        kit.rect(cell, "TopMetal1", sign * 9.0, VARACTOR + 0.3, sign * 4.0, plane_top)
+        kit.rect(cell, "TopMetal1", sign * 9.0, COUPLING[0] + 5.5, sign * (COUPLING_X + 1.0), COUPLING[0] + 7.5)
+    pins = {
+        "TANKP": [("TopMetal1", -9.0, VARACTOR + 0.3, -4.0, plane_top)],
+        "TANKN": [("TopMetal1", 4.0, VARACTOR + 0.3, 9.0, plane_top)],
+        "VSS": [("Metal2", -VSS_RAIL, source[0], VSS_RAIL, source[1])],
+        "VTOP": [("TopMetal1", -VTOP_PAD[1], pad[0], -VTOP_PAD[0], pad[1]),
+                 ("TopMetal1", VTOP_PAD[0], pad[0], VTOP_PAD[1], pad[1])],
+        "VGP": [("Metal2", EDGE - 0.5, VGP_LINE[0], EDGE, VGP_LINE[1])],
+        "VTUNE": [("Metal2", EDGE - 0.5, tune[0], EDGE, tune[1])],
+    }
+    return cell, pins
+
+
+def main():
+    kit.standalone("pair", draw)
+
+
+if __name__ == "__main__":
+    main()
