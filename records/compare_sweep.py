@@ -1,0 +1,63 @@
+"""Full sweep of all 64 codes against the coverage bench, code by code, at one corner."""
+
+import glob
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+
+from measure import MeasureError  # noqa: E402
+from measure.coverage import gap_overlap  # noqa: E402
+
+BAND = (5.10e9, 5.40e9)
+MEASURED = {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63}
+
+
+def read_ranges(pattern):
+    ranges = {}
+    paths = sorted(glob.glob(pattern, recursive=True))
+    if not paths:
+        raise MeasureError(f"no range table matches {pattern}")
+    for path in paths:
+        with open(path) as handle:
+            if handle.readline().strip() != "code,low_hz,high_hz":
+                raise MeasureError(f"{path}: not a range table")
+            for line in handle:
+                code, low, high = line.split(",")
+                if int(code) in ranges:
+                    raise MeasureError(f"{path}: code {code} read twice")
+                ranges[int(code)] = (float(low), float(high))
+    return ranges
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: compare_sweep.py COVERAGE_RUN_FOLDER FULLSWEEP_RUN_FOLDER")
+        return 2
+    try:
+        coverage = read_ranges(os.path.join(sys.argv[1], "**", "coverage_ranges.csv"))
+        sweep = read_ranges(os.path.join(sys.argv[2], "**", "fullsweep_ranges.csv"))
+        missing = sorted(set(range(64)) - set(sweep))
+        if missing:
+            raise MeasureError(f"the full sweep lacks codes {missing}")
+        widest, least, pair = gap_overlap(sweep, *BAND)
+    except MeasureError as error:
+        print(f"compare failed: {error}")
+        return 1
+
+    print("code  sweep low  sweep high (GHz)  coverage less sweep, low  high (MHz)")
+    worst = {True: 0.0, False: 0.0}
+    for code in range(64):
+        low, high = sweep[code]
+        delta = [(coverage[code][end] - sweep[code][end]) / 1e6 for end in (0, 1)]
+        kind = "measured" if code in MEASURED else "fitted"
+        worst[code in MEASURED] = max(worst[code in MEASURED], *(abs(d) for d in delta))
+        print(f"{code:4d}  {low / 1e9:9.4f}  {high / 1e9:10.4f}  {delta[0]:+10.2f}  {delta[1]:+8.2f}  {kind}")
+    print(f"full sweep: gap {widest / 1e6:.3f} MHz, least overlap {least:.2f}% at codes {pair[0]}-{pair[1]}")
+    print(f"largest difference from the coverage bench: {worst[True]:.2f} MHz at measured codes, "
+          f"{worst[False]:.2f} MHz at fitted codes")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
