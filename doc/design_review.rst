@@ -5,7 +5,9 @@ The plan was reviewed before any circuit was drawn. Each reading worked a
 concrete case through the plan and reported only faults that it could show.
 The table keeps each fault, how bad it was, what we changed, and the test or
 run that now covers it. A second reading of the plan later added the cases
-numbered R1 and R2.
+numbered R1 and R2. The first cut was then read and its shortest benches
+rerun, which gave rows 12 to 16, and a fresh reading of the plan's new parts
+(core layout, model, budgets) gave rows 17 to 21.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +153,99 @@ numbered R1 and R2.
        core while the specification wants them extracted. A carry step 2.5%
        larger from wiring takes the overlap from about 60% to 28%.
      - major
-     - These rows are run on the extracted core once it is drawn. Until then
-       the drawn core stands on the pending list and every figure of these
-       rows is marked schematic.
-     - Pending list (drawn core); later the core configuration.
+     - The core is drawn and these rows run on its extraction, at all their
+       corners and samples.
+     - signoff/core.toml (DRC, LVS, the extraction, startup_core) and the
+       layout key of vco_core in signoff/kultank.toml; the README marks each
+       figure schematic or extracted.
+   * - 12
+     - The coverage bench read code 0 at slow_hot from 11.2 ns, while the
+       core was still starting about 12 ns after the supply ramp, so the
+       worst overlap was that of a growing tank (34.81% at codes 0-1; with
+       mismatch 10.5 to 43.5%).
+     - major
+     - A 30 ns lead at code 0 before the first read. The post refuses any
+       read whose carrier moves by more than 1 MHz across its window or
+       whose envelope moves by more than 5%, and names it.
+     - tests/test_coverage_post.py (growing envelope, drifting carrier,
+       missing file). Coverage rows on the extracted core; the coverage
+       mismatch run at slow_hot in the design notes.
+   * - 13
+     - An off bank unit had no DC level: its plates crept up in weak
+       inversion, so a code's frequency depended on when it was set
+       (5.7 MHz between 1.2-3 ns and 200-240 ns after the 31 to 32 step at
+       slow_hot, still rising).
+     - major
+     - A linear PMOS pull (0.15/1 um, gate VSS) holds each off plate at VDD.
+     - Late-read run at slow_hot (``make lateread``): the carrier at the
+       coverage read and 300 ns later differ by 0.22 and 0.33 MHz for the
+       two steps. Full sweep (``make fullsweep``) against the coverage bench.
+   * - 14
+     - The LO detector applied its offset gradually between about 220 and
+       330 mVpp of LO, so the divider could free-run in band (666 MHz at
+       slow_hot with 280 mVpp).
+     - major
+     - A comparator with hysteresis steering all of its current, and the
+       first divider stage's loads lengthened to 3.8u so that it follows the
+       LO wherever the detector releases.
+     - Detector bench (``make detector``): no step neither LO / 8 nor static
+       at slow_hot or fast; release 362 and 415 mVpp, hold 255 and 309 mVpp.
+       Deadcore rows.
+   * - 15
+     - Pulling, the longest run, started 9 minutes into CI and set its end.
+     - minor
+     - The locked rows put pulling first; the pulling bench integrates by
+       the trapezoidal rule at 10 ps, which reads the carrier as the landed
+       gear at 5 ps did and costs 36% less.
+     - .ci/run's printed wall time; budgets by run in the design notes.
+   * - 16
+     - Each cml_latch drew its QN load 2% long so that a noiseless run left
+       the balanced state: a product asymmetry for a simulator.
+     - minor
+     - Equal loads. The whole, deadcore, power and detector benches kick
+       every latch once VBN is up.
+     - Whole bench at every corner; deadcore rows.
+   * - 17
+     - The plan allowed 1% on the extracted 32:31 carry from a tt figure; at
+       slow_hot 1% more on bit 5 takes the overlap from about 41% to 22%.
+     - major
+     - One drawn unit at every site, every bit line passing each site alike,
+       bits placed about the array's centre, screens between neighbouring
+       plates. Carries are printed from the extraction.
+     - ``make budget`` (carries within 0.66% of the schematic, relative to
+       the mean step; two miss 0.5% by up to 0.16%). Overlap rows on the
+       extracted core and the coverage mismatch run at slow_hot.
+   * - 18
+     - The bank's off-state target (a level that settles in 3 ns for under
+       1 uS a unit) could not be met by any linear pull.
+     - major
+     - The trade is the designer's: the pull settles in 2.5 ns at slow_hot
+       for 3.1 uS a unit, the coverage bench reads 2.5 ns after a code
+       step, and the loss is in the start-up sizing (gain 2.33 at code 0,
+       slow_hot, against the plan's 2.5).
+     - Sizing and late-read runs in the design notes; startup and coverage
+       rows.
+   * - 19
+     - One tone makes the model's lock range ill-conditioned: 2 MHz of
+       carrier creep gives +20.6%.
+     - major
+     - Two tones, above and below the carrier, solved together.
+     - The lock-range bench, which is not built yet and is listed as
+       pending.
+   * - 20
+     - Magic writes every finger as a device, so the extracted core could
+       cost twice the schematic in every bench.
+     - major
+     - Our own extraction joins the fingers of each schematic device;
+       dummies hold no MOS and are dropped.
+     - layout/extract.py: the own netlist has the schematic's 482 devices;
+       signoff checks it against the schematic and Magic's capacitance.
+       Budgets by run in the design notes.
+   * - 21
+     - The model's circuit fault could not be caught by the lock-range row,
+       which compares two figures of the same faulted circuit.
+     - major
+     - The lock-range bench also prints the model's gap and overlap over all
+       64 codes, held to the coverage limits; the model fault aims there.
+     - Not built yet; listed as pending with the model.
+

@@ -1,10 +1,12 @@
 # Design notes
 
-Each entry is a design failure met while the first cut was built, with its
-cause and the fix. Figures name the run that made them. Scratch runs were
-plain ngspice decks outside the project, with the kit lines that signoff
-writes. Every figure here is from the schematic; none is
-from an extracted layout or a model.
+Each entry is a design failure met while kultank was built, with its cause
+and the fix. Figures name the run that made them. Scratch runs were plain
+ngspice decks, or the project's benches on a scratch copy of the project, run
+through `signoff sim`. The sections up to "Budgets of the first cut" are from
+the first cut, whose figures are all from the schematic. From "Corners and
+the review's repairs" on, each figure says whether it is from the schematic
+or from the extracted core; none is from a model.
 
 ## Core and tank
 
@@ -184,7 +186,7 @@ out against a guard of 4. Each line is summed over 2 bins a side, which holds 99
 of a Blackman-Harris line. The carrier's skirt more than 4.7 bins out lies
 below -89 dB, so it cannot fill the sideband.
 
-## Budgets by run
+## Budgets of the first cut
 
 CPU minutes of each bench in the full `signoff run signoff/kultank.toml` of
 2026-12-25, from the times of its run folders, against the plan's bench table.
@@ -208,3 +210,300 @@ Buffer, pulling and whole are over the plan: the buffer's runs are 38 ns
 whole run carries the counter through d_cosim. signoff started the twelve
 coverage runs first and pulling, the longest run, only 9 minutes in, so
 pulling set the end of the run at 30 minutes.
+
+## Corners and the review's repairs
+
+**Coverage read the core while it was starting.** At slow_hot the core starts
+about 12 ns after the supply ramp, and the first cut read code 0 from 11.2 ns,
+so its worst overlap was that of a growing tank. The coverage bench now has a
+30 ns lead at code 0. Each code then holds for 7.5 ns: 4.5 ns at VTUNE 0.2 V,
+read from 2.5 ns on because the plates that the code turns off settle there,
+and 3 ns at 1.0 V, read from 1.2 ns on. The post refuses any read whose
+carrier moves by more than 1 MHz between the halves of its window or whose
+envelope changes by more than 5% across it, and names the read
+(tests/test_coverage_post.py plants both cases). In the extracted runs below
+the largest drift was 0.39 MHz and the largest envelope change 0.6%.
+
+**Off bank plates had no defined level.** The NMOS pull (gate VDD, source
+ONB) leaves an off plate near VDD - Vt and then charges it in weak inversion.
+A late-read scratch run of the first cut, 31 to 32 at slow_hot, read
+5077.2 MHz 1.2 to 3 ns after the step and 5082.5 MHz 70 to 95 ns after it,
+still rising. Each plate now also has a PMOS pull (0.15/1 um, gate VSS,
+source ONB), which holds an off plate at VDD through about 200 kohm.
+Scratch late-read runs at slow_hot on the schematic, carrier in MHz after the
+31 to 32 step:
+
+| pull | before | 1.2-3 ns | 2.5-4.25 ns | 4.5-6 ns | settled |
+|---|---|---|---|---|---|
+| none (first cut) | 5096.9 | 5077.2 | | 5079.8 | not by 95 ns (5082.5) |
+| PMOS, L 0.5 um | 5074.0 | 5059.0 | | 5059.2 | 5059.2 |
+| PMOS, L 1.0 um | 5057.1 | 5044.0 | 5043.3 | 5043.1 | 5043.1 |
+| PMOS, L 1.3 um | 5047.2 | 5036.5 | 5034.3 | 5033.6 | 5033.5 |
+| PMOS, L 1.6 um | 5037.6 | 5030.1 | 5026.5 | 5024.8 | 5024.3 |
+| PMOS, L 2.0 um | 5025.6 | 5023.3 | | 5014.1 | 5012.8 |
+
+The pull's loss does not fall as 1/L: the channel under a grounded gate is a
+distributed RC, whose conductance at 5 GHz stops depending on L once it is
+long, and a longer gate adds capacitance to the plate, which shrinks the
+step. The sizing bench (code 0, VTUNE 1.0 V, slow_hot, schematic) gave:
+
+| variant | rest of tank (uS) | start-up gain |
+|---|---|---|
+| first cut, no PMOS pull | 1363.5 | 2.635 |
+| PMOS pull L 1.0 um | 1558.7 | 2.305 |
+| L 1.3 um | 1533.7 | 2.343 |
+| L 1.6 um | 1522.4 | 2.360 |
+| L 4 um | 1544.0 | 2.328 |
+| L 8 um | 1618.7 | 2.221 |
+| rhigh 0.5 x 100 um instead | 1648.0 | 2.181 |
+| L 1.0 um, NMOS pair 44 um | 1595.9 | 2.369 |
+| L 1.0 um, NMOS 42 um, PMOS 28 um | 1623.0 | 2.349 |
+| L 1.0 um, TRIM 9 | 1559.6 | 2.370 |
+
+We chose L = 1.0 um. It settles a 31-unit carry to 0.2 MHz within 2.5 ns at
+slow_hot and costs about 195 uS at code 0, 3.1 uS a unit against the plan's
+1 uS, which no linear pull that settles within a few nanoseconds can meet. A
+wider pair buys little, because at slow_hot the pair is current-limited, so
+the pair was kept and the start-up gain at code 0, slow_hot is 2.33 against
+the plan's 2.5 (`make sizing`, schematic: slow 3.66, slow_hot 2.33, tt 3.34,
+fast 3.15). The startup and coverage rows at slow_hot carry the margin.
+`make lateread` on the schematic with the pull (slow_hot, step at 40 ns,
+read at the coverage bench's window and 300 ns later): 31 to 32 read
+5.06803 GHz and 5.06781 GHz, 32 to 31 read 5.08238 GHz and 5.08205 GHz, so
+the late shift is -0.338 MHz at most, inside 1 MHz.
+
+**The start-up bench could not fail.** It took the final amplitude over the
+5 ns before its TRIM step at 25 ns, so a core still growing there set its own
+final value, and t90 came out below 25 ns whatever the core did. Bias faults
+tried in scratch copies showed it: an eighth of the header current read
+24.4 ns "met". The TRIM step is now at 80 ns, the final amplitude is read
+over 75 to 80 ns, and the post refuses a core whose envelope moves by more
+than 1% there (tests/test_startup_post.py). On the extracted core at slow
+the bench reads t90 16.27 ns.
+
+**The planted start-up fault.** A fault that makes the core squeg or grow
+past 80 ns is refused by the post, and signoff counts a refused run as no
+catch, so the planted slip must give a settled but late core. Scratch runs at
+slow on the extracted core: the VBP diode drawn at w 640 um, l 3 um (same W/L,
+ten times the gate area) read 27.7 ns; at w 960 um, l 4.5 um it read
+48.4 ns; an eighth of the VBP mirror's width did not settle. The planted
+patch is the second: a longer diode kept at the same W/L holds the same
+current but loads VBP with about 30 pF.
+
+**The LO detector switched gradually.** The detector in the pre-amp is now a
+comparator with hysteresis. Its sensing pair, coupled off the LO, is compared
+with a reference pair whose gates sit one resistor drop above and below the
+sensing pair's bias, so both pairs draw the same mean current at a gate
+amplitude of about 1.4 times that drop, for square-law and exponential
+devices alike. The drop is a mirrored IBIAS current in rppd, so the threshold
+does not follow kT/q. A two-stage comparator and two inverters give STOP and
+RUN at the rails, which steer all 20 uA through the offset resistor or none
+of it. RUN switches off a fifth of the string current, so the hold threshold
+sits about 20% below the release. Failures met on the way: the supply ramp
+lifted the coupled gates and read as an LO until 18 ns (the reference gates
+now have the same network, returned to VDD); a second stage unlike the
+mirror tripped 15 to 20 mV off balance; the offset cleared with a 9 ns time
+constant (resistor 60u to 40u, rhigh 5u to 2u); a switched snap current at
+the comparator made the hysteresis so wide that slow_hot never held. The
+pre-amp now draws 0.347 mA at tt, against 0.3 mA in the plan.
+
+**The first divider stage could not follow at fast.** With the detector
+fixed, the detector bench at fast (schematic) still found 9 steps neither
+LO / 8 nor static, all at 813 to 847 MHz: at 5.25 GHz the first stage needed
+475 mVpp to start dividing and lost lock below 421 mVpp, above the detector's
+release of 415 mVpp. Its loads at 4.4u fixed fast and lost slow_hot at
+276 mVpp; at 3.8u the detector bench (`make detector`, schematic, drive
+stepped up and down through about 150 to 450 mVpp of LO) reads:
+
+| corner | stray steps | release | hold | offset held / released |
+|---|---|---|---|---|
+| slow_hot | 0 | 361.8 mVpp | 255.4 mVpp | 393 / 24 mV |
+| fast | 0 | 414.5 mVpp | 309.0 mVpp | 372 / 8.5 mV |
+
+In both runs the quiet start from the supply ramp stays static and a start
+with an LO present divides. The hold at slow_hot is 1.4 dB above the first
+stage's least dividing swing there (about 217 mVpp at 5.25 GHz). Mismatch of
+the detector was not run.
+
+**The latches were skewed for the simulator.** The first cut drew each
+cml_latch's QN load 2% long. The loads are equal now, and the whole,
+deadcore, power and detector benches kick every latch with a 100 ps, 20 uA
+pulse at 15 ns, once VBN is up; a kick at 3 ns came before VBN and did
+nothing. Runs at tt (schematic core): whole count_error 0.194, deadcore
+COUNT 0 and PASS 0.
+
+**Pulling took more than 30 minutes.** The PMOS pulls add 126 MOS to each VCO,
+and the pulling run was cut by its 30-minute limit. In 30 ns runs of both
+VCOs at tt, gear at 5 ps read the carrier 46 MHz below trap at small steps,
+gear at 8 ps 109 MHz below, trap at 8 ps 32 MHz and trap at 10 ps 49 MHz, and
+trap at 10 ps took 36% less CPU than gear at 5 ps. The bench now integrates
+by the trapezoidal rule at 10 ps, which keeps the numerical error of the
+landed bench, and its free run is 40 ns. Both of its runs use the same step,
+so the tone still sits 20 MHz from the carrier that the same integration
+gives. Run at tt on the schematic core: 16.5 CPU minutes, spur rejection
+40.22 dB, loop beat 15.17 MHz (first cut 39.82 dB and 15.25 MHz).
+
+## Drawn core
+
+The core is drawn by layout/vco_core.py from three blocks, each a short
+klayout.db script of the kit's PCells: the pairs with their coupling
+capacitors, gate bias, fixed capacitors and varactor (layout/pair.py), the
+bank (layout/bank.py) and the header (layout/header.py).
+
+- Pairs: one PCell row of 22 fingers for the NMOS pair and 18 for the PMOS
+  pair, units of two fingers around a shared drain alternating between the
+  two devices, a dummy at each end. Gates of one device are bridged above the
+  row and those of the other below it, so each row is point-symmetric and
+  TANKP and TANKN see the same wiring.
+- Header: 25 slots, 23 slices and a dummy at each end, weights placed
+  symmetric with the same mean distance from the centre.
+- Bank: an 8 x 8 common-centroid array of one drawn unit (CP left, CN right,
+  mirror images), a bit-line band through every site, grounded Metal5 screens
+  between plates, tank lines on Metal5 11 um apart joined above the array.
+  The 64th site is empty and there is no ring of dummy capacitors: there is
+  no room inside 120 um, and the screens give the edge units the same
+  Metal5 surroundings. This departs from the plan.
+- Assembly: TopMetal2 trunks for TANKP and TANKN from the top edge, supply
+  straps on Metal3 and VTOP straps on TopMetal1 at both sides, a ring of
+  substrate ties.
+
+**The first bank was far over its wiring budget.** Its TANKP and TANKN
+TopMetal1 stripes ran 1.64 um apart, grounded shields sat under them, and
+each unit's two Metal5 plates were 0.24 um apart. The whole core then carried
+98 fF of differential tank wiring against 20 fF in the plan, the bank step
+was 1.20 fF against 1.60 fF, and the core's capacitance at code 0 was
+336.6 fF against 211.5 fF, more than the fixed capacitor could give back.
+The bank was redrawn (tank lines on Metal5 far apart, screens between plates
+rather than under tank metal, the switch under a plate, ONB lines away from
+the plates), which brought the wiring to 51 fF and the step to 1.41 fF.
+
+**Extraction.** Magic can't extract sg13_hv_svaricap, and `signoff extract`
+then writes no netlist. layout/vco_core.py also writes a copy of the GDS in
+which the varicap keeps only its Metal1, and `signoff extract
+layout/extract.toml vco_core` extracts that copy against the schematic less
+the varicap. layout/extract.py joins Magic's fingers per schematic device,
+names the nets that the extraction leaves unnamed (the plates of the units
+of one bit, which are interchangeable) by what they touch, drops shorted
+dummies, and puts the varicap back as the schematic has it. Each device keeps
+its schematic path (xpair.xmn1), which ngspice takes as a plain name, so the
+benches' altermod and alter reach the same device in both netlists.
+signoff/core.toml names the result as the core's `extracted`, and signoff
+checks it against the schematic and Magic's capacitance.
+
+**Layout failures met.** Via1 to Via4 arrays over 3 x 3 need 0.29 um spacing
+(V1.b1). Four ptap1 PCells overlapping at the ring's corners put contacts on
+top of each other; the ring is four pieces that do not overlap, joined by one
+Metal1 ring. The pair's supply straps were 0.2 um from its VTOP pad stacks
+(M3.b); the straps moved outside the VTOP column. Metal2 lines of the pair
+rows were 0.225 um apart beside 0.6 um lines, which KLayout's deck passed but
+our own rule script did not; they are 0.28 um apart. A TopMetal1 strap to the
+coupling capacitor left a 0.6 um notch to a via pad (TM1.b). Four layout
+builds started together failed once on a missing PCell module: the kit's
+PCell library preprocesses its modules in the temporary folder and deletes
+them after import, so kit.load() gives each import a folder of its own.
+
+**Centring the band on the extracted core.** The extracted core carries more
+capacitance than the schematic and a smaller bank step, so the fixed
+capacitor, which took the first cut's 40 fF a side of estimated wiring as
+well, was re-sized on the extracted core. At 1.6 um it left code 32 at about
+5.37 GHz at tt; at 2.9 um the coverage bench on the extracted core reads:
+
+| corner | code 32, 0.2 / 1.0 V | band of all codes | least overlap | gap |
+|---|---|---|---|---|
+| tt | 5.1925 / 5.2298 GHz | 4.865 to 5.651 GHz | 67.02% (31-32) | 0 |
+| slow_hot | 5.1323 / 5.1673 GHz | 4.765 to 5.647 GHz | 61.69% (2-3) | 0 |
+| fast | 5.2353 / 5.2741 GHz | 4.938 to 5.647 GHz | 71.79% (31-32) | 0 |
+
+**Budgets from the extraction** (`make budget`, this commit). The core is
+120.00 x 117.72 um, inside 120 x 120 um. Wiring on the tank, from the own
+netlist:
+
+| | TANKP | TANKN |
+|---|---|---|
+| to VSS | 36.2 fF | 39.2 fF |
+| to the bank plates | 22.7 fF | 22.6 fF |
+| to VTOP, VDD, VTUNE and other nets | 12.4 fF | 15.3 fF |
+| to ground, in all | 71.4 fF | 77.1 fF |
+| across to the other side | 13.8 fF | 13.8 fF |
+| a side's load (ground + 2 x across) | 99.0 fF | 104.7 fF |
+
+That is 50.9 fF differential against the plan's 20 fF (40 fF a side), so the
+wiring is over its budget by about 31 fF differential. As the plan asks, the
+excess comes off the fixed capacitor: each half went from 4.65 um to 2.9 um.
+The two sides differ by 5.7 fF, mostly the outer TANKN lines and the longer
+TANKN bus of the bank. About 45 fF of the wiring is the coupling of each
+plate to its own tank line, which sits in parallel with the unit's MIM.
+
+Carry steps from the tankcap bench at tt (core alone, 5.25 GHz), each in fF
+and in units of the code 0 to 63 mean step:
+
+| carry | schematic | extracted | extracted / schematic, in units |
+|---|---|---|---|
+| 0 to 1 | 1.598 (1.0002) | 1.418 (1.0037) | +0.35% |
+| 1 to 2 | 1.598 (1.0002) | 1.413 (1.0001) | -0.01% |
+| 3 to 4 | 1.598 (1.0002) | 1.409 (0.9973) | -0.29% |
+| 7 to 8 | 1.597 (0.9996) | 1.403 (0.9930) | -0.66% |
+| 15 to 16 | 1.598 (1.0002) | 1.422 (1.0065) | +0.63% |
+| 31 to 32 | 1.598 (1.0002) | 1.420 (1.0051) | +0.49% |
+
+The mean step is 1.413 fF extracted against 1.598 fF in the schematic (the
+plates' wiring and the ONB lines add to an off unit), so every carry is
+11% smaller in fF. Taken relative to the mean step, which is what sets the
+overlap, the 7 to 8 and 15 to 16 carries miss the plan's 0.5% by 0.16% and
+0.13%. Their effect is in the overlap rows on the extracted core, which hold
+61% or more at every corner; the coverage mismatch run at slow_hot is below.
+The core's capacitance at code 0 is 235.1 fF extracted against 171.3 fF in
+the schematic, whose fixed capacitor is the same 2.9 um: the schematic core
+alone is no longer a model of the band, and every coverage, overlap,
+start-up and buffer figure is taken on the extracted core.
+
+## Bias paths, loops and their start-up
+
+No block of kultank biases itself: every current comes from IBIAS, which the
+chip's bias generator draws out of the pin, and no block holds a feedback
+amplifier, so there is no loop whose phase margin needs showing. The paths
+and loops are:
+
+| path or loop | kind | how its start is shown |
+|---|---|---|
+| IBIAS diode, NREF reference, 8x mirror, VBP diode, header slices | open mirrors | startup bench at slow, t90 16.27 ns on the extracted core; the planted VBP diode fault delays it to 48 ns |
+| VGP replica (rppd drop over a 1/32 PMOS) to the PMOS pair's gates through rhigh | open replica | startup bench; header headroom printed by the sizing bench |
+| VBN diode to the tails of buffer, pre-amp, divider and converter | open mirror | whole and buffer benches, the LO settled within 2 ns of the core |
+| gate-bias replicas of the buffer, pre-amp clock and divider clock | open replicas | whole, buffer and detector benches |
+| cross-coupled pair and tank | positive feedback, meant to oscillate | start-up gain 2.33 to 3.66 at code 0 (sizing bench); startup bench; the coverage post refuses a read whose envelope still grows |
+| NMOS pair cross-coupled at DC | at DC the coil shorts TANKP to TANKN, so the pair is a diode and the common mode is stable | every transient starts from the supply ramp without a forced operating point |
+| hold pair of each CML latch | positive feedback, meant to latch | whole bench at every corner |
+| detector comparator, STOP and RUN, switched string current | positive feedback for the hysteresis | detector bench: from the supply ramp with no LO it holds STOP, with an LO it divides within 50 ns; with no LO even the smaller string current reads STOP, so the loop can only settle there |
+
+## Records on the extracted core
+
+These runs are make targets outside CI, on the extracted core of this commit,
+with the records configuration (records/records.toml) or kultank.toml.
+
+**Coverage with mismatch at slow_hot** (`make coverage-mismatch`, 8 fixed-seed
+samples): gap 0 MHz in every sample; least overlap 59.42% (sample 3, codes
+31-32), the others 60.65 to 61.71%, against 61.69% without mismatch. The
+first cut read 10.5 to 43.5% here, with 3 of 8 samples under 30%, all at codes
+0-1 while the core was still starting. The least settled overlap holds more
+than 36%, so the varactor's range was left as it is.
+
+**Late read** (`make lateread`, slow_hot): 31 to 32 read 5.13231 GHz at the
+coverage bench's window and 5.13195 GHz 300 ns later; 32 to 31 read
+5.14588 GHz and 5.14512 GHz. The largest shift is -0.76 MHz, inside 1 MHz.
+
+**Start-up gain** (`make sizing`, code 0, VTUNE 1.0 V): slow 3.85, slow_hot
+2.36, tt 3.40, fast 3.11.
+
+**Full sweep** (`make fullsweep`: every code at both ends of the control,
+each code held 12 ns and read after 5 ns at 0.2 V and after 2 ns at 1.0 V,
+compared code by code with the coverage bench's measured and fitted codes):
+
+| corner | gap | least overlap | largest difference from the coverage bench |
+|---|---|---|---|
+| tt | 0 MHz | 65.64% (codes 15-16) | 0.99 MHz measured, 0.39 MHz fitted |
+| slow_hot | 0 MHz | 61.90% (codes 15-16) | 0.37 MHz measured, 0.36 MHz fitted |
+| fast | 0 MHz | 71.83% (codes 15-16) | 0.44 MHz measured, 0.36 MHz fitted |
+
+The coverage bench's 2.5 ns read after a code step therefore agrees with a
+read after 5 ns within 1 MHz at every code, and its bit fit gives the codes
+that it does not measure within 0.4 MHz.
