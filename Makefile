@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup bank layout plot rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
+.PHONY: setup bank layout plot plot-tuning rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -26,6 +26,12 @@ $(LAYOUT): layout/vco_core.py layout/pair.py layout/bank.py layout/header.py lay
 # the layout's picture in doc/, generated, and committed with its generator
 plot: $(LAYOUT)
 	$(PYTHON) layout/plot.py $(LAYOUT) doc/vco_core.png
+
+# the datasheet's tuning plot, generated from the last signoff run of kultank
+COVERAGE_RUNS := $(addprefix build/signoff/kultank/spec/coverage/,slow slow_hot tt fast)
+
+plot-tuning:
+	$(PYTHON) records/plot_tuning.py doc/tuning.png $(COVERAGE_RUNS)
 
 rules: $(LAYOUT)
 	$(PYTHON) layout/rules.py $(LAYOUT)

@@ -19,8 +19,11 @@ xr3 CLOCK2P CLOCKBIAS VSS rhigh w=0.5u l=45u
 xr4 CLOCK2N CLOCKBIAS VSS rhigh w=0.5u l=45u
 
 * second stage
-xb1 B2N B2P CLOCK2P CLOCK2N B1P B1N TEST_EN VBN VDD VSS cml_latch wclock=8u wdata=4u whold=8u rload=5.6u tail=11 wswitch=12u
-xb2 B1P B1N CLOCK2N CLOCK2P B2P B2N TEST_EN VBN VDD VSS cml_latch wclock=8u wdata=4u whold=8u rload=5.6u tail=11 wswitch=12u
+* When the detector stops the first stage, this stage's clock is held only
+* about 0.24 V apart. With an 8u hold pair it then rang at 700 MHz at ss with
+* low-ohmic resistors; the 12u hold pair keeps it in one state.
+xb1 B2N B2P CLOCK2P CLOCK2N B1P B1N TEST_EN VBN VDD VSS cml_latch wclock=8u wdata=4u whold=12u rload=5.6u tail=11 wswitch=12u
+xb2 B1P B1N CLOCK2N CLOCK2P B2P B2N TEST_EN VBN VDD VSS cml_latch wclock=8u wdata=4u whold=12u rload=5.6u tail=11 wswitch=12u
 
 xc3 B2P CLOCK3P cap_cmim w=8u l=8u
 xc4 B2N CLOCK3N cap_cmim w=8u l=8u

@@ -49,7 +49,10 @@ xr7 GATEP CENTER VSS rhigh w=0.5u l=4u
 xr8 GATEN CENTER VSS rhigh w=0.5u l=4u
 xm15 SENSE GATEP VSS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm16 SENSE GATEN VSS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr11 VDD SENSE VSS rppd w=0.5u l=70u
+* The pairs' current grows as exp(drop / nVt), most at ff and -40 C with
+* high-ohmic resistors; at 70u the reference pulled its load to 0.18 V there
+* and the detector never released. 40u keeps both loads above 0.45 V.
+xr11 VDD SENSE VSS rppd w=0.5u l=40u
 xc5 VDD SENSE cap_cmim w=4u l=4u
 
 * Reference pair. Its gates get the detector's coupling network returned to
@@ -61,7 +64,7 @@ xr9 GATEHIGH UPPER VSS rhigh w=0.5u l=4u
 xr10 GATELOW LOWER VSS rhigh w=0.5u l=4u
 xm17 REFERENCE GATEHIGH VSS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm18 REFERENCE GATELOW VSS VSS sg13_lv_nmos w=4u l=0.26u as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xr12 VDD REFERENCE VSS rppd w=0.5u l=70u
+xr12 VDD REFERENCE VSS rppd w=0.5u l=40u
 xc6 VDD REFERENCE cap_cmim w=4u l=4u
 
 * comparator

@@ -7,7 +7,10 @@ The table keeps each fault, how bad it was, what we changed, and the test or
 run that now covers it. A second reading of the plan later added the cases
 numbered R1 and R2. The first cut was then read and its shortest benches
 rerun, which gave rows 12 to 16, and a fresh reading of the plan's new parts
-(core layout, model, budgets) gave rows 17 to 21.
+(core layout, model, budgets) gave rows 17 to 21. Once the core was drawn, a
+fresh reading of the specification, the plan and a list of the drawing's
+departures from the plan gave rows D1 to D6; it read no sources and ran
+nothing, and its estimates are its own.
 
 .. list-table::
    :header-rows: 1
@@ -248,4 +251,54 @@ rerun, which gave rows 12 to 16, and a fresh reading of the plan's new parts
      - The lock-range bench also prints the model's gap and overlap over all
        64 codes, held to the coverage limits; the model fault aims there.
      - Not built yet; listed as pending with the model.
-
+   * - D1
+     - The bank has no ring of dummy capacitors and its 64th site is empty,
+       so edge etch and density errors fall on the edge units; a systematic
+       1% on bit 5 moves the 31-32 carry by about 0.3 step.
+     - moderate
+     - None yet: there is no room for the ring inside 120 um. A dummy unit
+       without MOS at the 64th site fits.
+     - Not covered: a coverage run with the edge units scaled is not built.
+       Listed in signoff/pending (core-bank-ring).
+   * - D2
+     - The tank lines run on Metal5 11 um apart down the bank, an open loop
+       in series with the tank that the amplifier's field threads without
+       cancellation, and their resistance is not extracted.
+     - serious
+     - None yet. Crossing the lines at mid-array halves the loop; the
+       pulling bench would need the loop's coupling to the aggressor.
+     - Not covered: extraction is capacitance only and the pulling bench
+       couples the aggressor to the coil alone. Listed in signoff/pending
+       (core-tank-loop).
+   * - D3
+     - The tank wiring (50.9 fF differential) used up most of the fixed
+       capacitor, and the sides differ by 5.7 fF.
+     - moderate
+     - Fixed capacitor re-sized from 4.65 to 2.9 um a half; the band is
+       centred on the extracted core.
+     - ``make budget``; coverage rows on the extracted core. The imbalance is
+       not mended and is listed in signoff/pending (core-tank-wiring).
+   * - D4
+     - Every extracted step is 11% smaller than the schematic's, which
+       shrinks the band and its margin at the crossings with the passives
+       opposite the transistors.
+     - moderate
+     - None needed if the crossings hold the band.
+     - Crossings in the design notes: coverage at slow_fast_rc and
+       fast_slow_rc on the extracted core.
+   * - D5
+     - The plate pulls (3.1 uS a unit) take about 195 uS at code 0 and cut
+       the swing there, most at slow_hot.
+     - minor
+     - None: the buffer bench reads codes 0 and 63.
+     - buffer_swing row at slow_hot on the extracted core; start-up gain
+       2.36 at code 0, slow_hot, against the plan's 2.5, listed in
+       signoff/pending (plan-startup-gain).
+   * - D6
+     - The detector is a positive-feedback block that was not in the plan:
+       if it holds above the smallest LO, a running core counts 0.
+     - moderate
+     - Hysteresis below the first stage's sensitivity; release below the
+       least LO swing at every corner.
+     - Detector bench (``make detector``) and the crossings; the bias table
+       of the design notes gives its start-up.

@@ -25,57 +25,60 @@ band and trim.
                                                  COUNT_MIN/MAX -> COUNT, DONE, PASS
 ```
 
-This is a first cut: every analog block is transistors and works at typical,
-the core is not drawn yet, and the corners, mismatch and layout are still
-open. What is not met or not built stands in `signoff/pending`.
+Every analog block is transistors, and the oscillator core (pairs, header,
+varactor, fixed capacitors and bank) is drawn and extracted. The Verilog-A
+model, the logic bench around it and the counter's OpenROAD flow are not built
+yet. What is not met or not built stands in `signoff/pending`.
 
 ## Results
 
-Every figure below is from the schematic: transistors with estimated wire
-loads and the lumped coil models. None is from an extracted layout or from a
-model yet. All come from one `signoff run signoff/kultank.toml` on the sources
-of this commit (2026-12-25, 30 minutes on 8 cores), which ended SIGNOFF OPEN
-with only the pending rows failing. The worst corner is the one the row is
-judged at.
+@@RESULTS@@
 
-| row | limit | figure | worst at | status |
-|---|---|---|---|---|
-| band_nominal, code 32, 0.6 V | 5.15 to 5.35 GHz | 5.2155 GHz | tt | met |
-| coverage_gap | 0 MHz | 0 MHz | all four corners | met |
-| coverage_gap_mismatch | 0 MHz | 0 MHz | all 8 samples | met |
-| code_overlap | at least 30% | 34.81% (codes 0-1) | slow_hot | met |
-| code_overlap_mismatch | at least 30% | 49.88% (codes 31-32) | sample 4 | met |
-| startup, t90 | at most 40 ns | 14.52 ns | slow | met |
-| buffer_swing, 80 fF a side | at least 400 mVpp | 519.6 mVpp | slow_hot | met |
-| lo_swing_whole | at least 400 mVpp | 569.4 mVpp | slow_hot | met |
-| spur_rejection | at least 20 dB | 39.82 dB | tt | met |
-| single_loop_unlocked, beat | at least 1 MHz | 15.25 MHz | tt | met |
-| power | at most 16 mW | 8.768 mW | tt | met |
-| count_whole | at most 1 count | 0.292 counts | fast | met |
-| phase_noise at 1 MHz (stretch) | at most -105 dBc/Hz | -110.0 dBc/Hz | tt | met |
-| dead_core_count, dead_core_pass (project's rows) | 0 | COUNT 0, PASS 0 | tt | met |
-| count_logic, logic_failures, logic_reset | | not built | | pending |
-| lock_range_model | at most 20% | not built | | pending |
-| route_violations, slack_slow, slack_fast | | not built | | pending |
+## Drawn core
 
-Figures by corner from the same run:
+![vco_core](doc/vco_core.png)
 
-| corner | carrier at code 32, 0.6 V | whole-run COUNT (expected) | LO swing, whole run | band of all codes | least overlap |
-|---|---|---|---|---|---|
-| tt | 5.2155 GHz | 65 (65.19) | 670.7 mVpp | 4.783 to 5.731 GHz | 53.09% |
-| slow | 5.1173 GHz | 64 (63.96) | 631.9 mVpp | 4.668 to 5.677 GHz | 49.65% |
-| slow_hot | 5.1209 GHz | 64 (64.01) | 569.4 mVpp | 4.651 to 5.697 GHz | 34.81% |
-| fast | 5.3034 GHz | 66 (66.29) | 695.5 mVpp | 4.894 to 5.780 GHz | 59.26% |
+The core is 120.00 x 117.72 um with TANKP and TANKN on TopMetal2 at the top
+edge, where the coil lands. `make layout` draws it with klayout.db and the
+kit's PCells (layout/vco_core.py with one script each for the pairs, bank and
+header), and the picture above is generated from that GDS by layout/plot.py.
+The pairs are interdigitated by pairs of fingers with a dummy at each end.
+The bank is an 8 x 8 common-centroid array of one drawn unit, with grounded
+screens between the plates. Its 64th site is empty and it has no ring of
+dummy capacitors, since there is no room inside 120 um.
 
-Power at tt splits into 7.450 mW on VDD (core, buffer, pre-amp, divider,
-bias), 0.242 mW on VDDD for the converter, and 1.077 mW for the counter's 568
-synthesised cells as transistors, clocked at the carrier / 8. In the pulling
-run the clover's spur is -48.59 dBc and the single loop's -8.78 dBc, with
-each tone 20 MHz above the VCO's own carrier (5.1834 and 5.1850 GHz); by
-Adler the loop's lock range is 12.9 MHz. The buffer bench moves the carrier
-by at most 0.173 MHz when TEST_EN turns the divider on (slow_hot). The
-startup bench's TRIM step from 7 to 8 leaves the envelope at no less than
-96.95% of its level before the step.
+Magic can't extract the kit's varicap, so the benches simulate our own
+netlist (`make extract`): Magic's extraction of a copy of the core in which
+the varicap keeps only its metal, with the fingers of each device joined as
+the schematic has them and the varicap put back. From that extraction
+(`make budget`):
+
+| budget | plan | extracted |
+|---|---|---|
+| area | 120 x 120 um | 120.00 x 117.72 um |
+| tank wiring, differential | 20 fF | 50.9 fF, taken off the fixed capacitor |
+| tank wiring, a side to ground with twice the cross term | 40 fF | 99.0 fF (TANKP), 104.7 fF (TANKN) |
+| bank step | 1.75 fF | 1.413 fF (schematic 1.598 fF) |
+| carry steps against the mean step | within 0.5% | 0.9930 (7 to 8) to 1.0065 (15 to 16) |
+
+The fixed capacitor is sized on the extracted core, so the schematic core
+alone runs about 15% high in frequency and is not a model of the band.
+
+## Records
+
+These make targets run outside CI and leave their logs in build/records. The
+design notes give every figure. The last runs, on the extracted core of this
+commit's layout, read:
+
+| target | what it runs | result |
+|---|---|---|
+| `make coverage-mismatch` | coverage with 8 mismatch samples at slow_hot | gap 0 MHz, least overlap 59.42% |
+| `make fullsweep` | all 64 codes at both control ends, each read after it has settled, at tt, slow_hot and fast, compared with the coverage bench | gap 0 MHz, least overlap 61.90% (slow_hot), within 1 MHz of the coverage bench |
+| `make lateread` | 31 to 32 and 32 to 31 at slow_hot, read at the coverage bench's window and 300 ns later | largest shift -0.76 MHz |
+| `make sizing` | start-up gain at code 0, VTUNE 1.0 V | 2.36 at slow_hot, 3.11 to 3.85 elsewhere |
+| `make detector` | LO swing stepped through 150 to 400 mVpp | clk_div LO / 8 or static at every step |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.08 V, and the passives opposite the transistors | @@CROSSINGS@@ |
+| `make budget` | area, tank wiring and carry steps from the extraction | the table above |
 
 ## Ports
 
@@ -103,11 +106,14 @@ resolves 98 kHz.
 | folder | what it holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `vco_bank.spice` is typed out by `gen_bank.py` |
+| layout/ | the core's klayout.db scripts, our own extraction netlist, the kit-rule measures and the budget print |
 | rtl/ | the test-mode counter |
 | benches/ | ngspice decks, their Python post-processing, and the power command bench |
 | measure/ | frequency, envelope, spur and coverage measurements, with tests in tests/ |
-| signoff/ | the locked limits (`kultank.limits.toml`, a copy of the lock), the configuration and the pending list |
-| doc/ | design notes and the design review table |
+| signoff/ | the locked limits (`kultank.limits.toml` and `core.limits.toml`, a copy of the lock), the two configurations and the pending list |
+| records/ | the configuration of the runs outside CI, with the crossing corners, and the scripts that compare and plot them |
+| tests/ | Python tests, the counter's Icarus bench, and in tests/cases the planted faults |
+| doc/ | design notes, the design review table and the generated plots |
 
 ## Sign-off
 
@@ -116,17 +122,32 @@ The project needs `signoff`, the sign-off command installed on this machine
 judges each figure. Only a run whose last line is SIGNOFF PASS is signed off.
 While rows stand in `signoff/pending`, a run ends SIGNOFF OPEN.
 
+There are two configurations. signoff/core.toml judges the drawn core alone:
+DRC, LVS, the extraction and the startup_core row on the extracted core, and
+a planted layout fault (tests/cases/faults/ring_on_vdd.patch, the ring of
+substrate ties stacked to the VDD straps) that LVS must catch. signoff/kultank.toml runs every row of
+the specification with the extracted core and the other blocks as
+schematics, and a planted circuit fault (vbp_diode_area.patch, a VBP diode
+that slows the start) that the startup row must catch. `make signoff` runs
+both side by side.
+
+signoff/pending also holds rows of our own for the plan's budgets that the
+design misses (start-up gain, bank unit loss, bias and pre-amp current,
+carry steps, the bank's dummy ring, the tank lines), each with its figure.
+They do not change the verdict.
+
 ## Use
 
 Two commands do the set-up and the work on a fresh machine with the tools
-above on PATH (ngspice 45, Icarus Verilog, Yosys, signoff and the IHP kit
-under PDK_ROOT):
+above on PATH (ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout,
+signoff and the IHP kit under PDK_ROOT):
 
 ```
-make whole    # the whole circuit at tt from a supply ramp, prints f_ghz, count_error and swing_mvpp
-make test     # Python tests, the counter's Icarus run, then signoff run on each configuration
+make whole    # draws and extracts the core, then runs the whole circuit at tt from a supply ramp
+make test     # Python tests, the counter's Icarus run, kit rules, extraction, then signoff run on each configuration
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs make, rsync and git
-and the Python package with its test extra). A full run takes about 30
-minutes on 8 cores.
+and the Python package with its test extra). @@CITIME@@ The records need
+`make records`, and the tuning plot `pip install -e ".[plot]"` and
+`make plot-tuning` after a sign-off run.
