@@ -21,7 +21,7 @@ rtrim3 high_source trim3 1k
 * 59-63 for one period, VTUNE at 0.2 V and then 1.0 V. The half at 0.2 V is
 * the longer one, because the bank plates that a code turns off settle there.
 .param lead = 30n
-.param low_half = 4.5n
+.param low_half = 5.5n
 .param high_half = 3n
 .param period = {low_half + high_half}
 .func t(index) {lead + index * period}
@@ -95,7 +95,7 @@ set wr_vecnames
 * stops. The diode loads VTUNE alone, so its junction potential is held at the
 * model's value instead (tlevc = 1 with tpb = 0).
 altermod d.xcore.xvar.xv.dsubw tlevc=1
-tran 2p 180n 0 2p
+tran 2p 200n 0 2p
 let tank = v(tankp) - v(tankn)
 let tune = v(vtune)
 let bit0 = v(bank0)

@@ -19,10 +19,10 @@ BAND = (5.10e9, 5.40e9)
 # that a code turns off have settled, and once the envelope has followed a
 # VTUNE step.
 LEAD = 30e-9
-LOW_HALF = 4.5e-9
+LOW_HALF = 5.5e-9
 HIGH_HALF = 3.0e-9
 PERIOD = LOW_HALF + HIGH_HALF
-LOW_SETTLE = 2.5e-9
+LOW_SETTLE = 3.5e-9
 HIGH_SETTLE = 1.2e-9
 GUARD = 0.05e-9
 

@@ -180,9 +180,10 @@ nothing, and its estimates are its own.
        slow_hot, still rising).
      - major
      - A linear PMOS pull (0.15/1 um, gate VSS) holds each off plate at VDD.
-     - Late-read run at slow_hot (``make lateread``): the carrier at the
-       coverage read and 300 ns later differ by 0.22 and 0.33 MHz for the
-       two steps. Full sweep (``make fullsweep``) against the coverage bench.
+     - Late-read run at slow_hot on the extracted core (``make lateread``):
+       the carrier at the coverage read and 300 ns later differ by 0.36 and
+       0.76 MHz for the two steps. Full sweep (``make fullsweep``): every
+       code within 1 MHz of the coverage bench at tt, slow_hot and fast.
    * - 14
      - The LO detector applied its offset gradually between about 220 and
        330 mVpp of LO, so the divider could free-run in band (666 MHz at
@@ -191,9 +192,12 @@ nothing, and its estimates are its own.
      - A comparator with hysteresis steering all of its current, and the
        first divider stage's loads lengthened to 3.8u so that it follows the
        LO wherever the detector releases.
-     - Detector bench (``make detector``): no step neither LO / 8 nor static
-       at slow_hot or fast; release 362 and 415 mVpp, hold 255 and 309 mVpp.
-       Deadcore rows.
+     - Detector bench (``make detector``, ``make crossings``) and the
+       project's detector rows in the records configuration: no stray step
+       at tt, slow, fast and fast_low; 2 at slow_hot (release 362 and hold
+       256 mVpp, each decided inside its step's read window) and 3 at
+       slow_fast_rc, and at fast_slow_rc no release below 435 mVpp. These
+       stay listed in signoff/pending (detector-crossings). Deadcore rows.
    * - 15
      - Pulling, the longest run, started 9 minutes into CI and set its end.
      - minor
@@ -223,9 +227,9 @@ nothing, and its estimates are its own.
        1 uS a unit) could not be met by any linear pull.
      - major
      - The trade is the designer's: the pull settles in 2.5 ns at slow_hot
-       for 3.1 uS a unit, the coverage bench reads 2.5 ns after a code
-       step, and the loss is in the start-up sizing (gain 2.33 at code 0,
-       slow_hot, against the plan's 2.5).
+       for 3.1 uS a unit, the coverage bench reads 3.5 ns after a code
+       step (the tail is slowest at slow), and the loss is in the start-up sizing (gain 2.36 at code 0,
+       slow_hot, on the extracted core, against the plan's 2.5).
      - Sizing and late-read runs in the design notes; startup and coverage
        rows.
    * - 19

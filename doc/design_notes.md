@@ -217,12 +217,23 @@ pulling set the end of the run at 30 minutes.
 about 12 ns after the supply ramp, and the first cut read code 0 from 11.2 ns,
 so its worst overlap was that of a growing tank. The coverage bench now has a
 30 ns lead at code 0. Each code then holds for 7.5 ns: 4.5 ns at VTUNE 0.2 V,
-read from 2.5 ns on because the plates that the code turns off settle there,
+read from 2.5 ns on because the plates that the code turns off settle there
+(5.5 ns and 3.5 ns since, below),
 and 3 ns at 1.0 V, read from 1.2 ns on. The post refuses any read whose
 carrier moves by more than 1 MHz between the halves of its window or whose
 envelope changes by more than 5% across it, and names the read
 (tests/test_coverage_post.py plants both cases). In the extracted runs below
 the largest drift was 0.39 MHz and the largest envelope change 0.6%.
+
+**The read at 2.5 ns was too early at slow.** The first sign-off run on the
+extracted core refused the coverage run at slow: code 2 at 0.2 V drifted
+-1.007 MHz across its window, with the envelope still rising 1.0%. Read in
+0.8 ns windows from the same run, code 2 sat 30 MHz high until 2.4 ns after
+its step, then 1.7, 0.5 and 0.2 MHz high at 2.4, 2.8 and 3.2 ns, so the
+read caught the tail of the carry settling, which the pulls make slowest at
+-40 C. The low half is now 5.5 ns and read from 3.5 ns on, which adds 20 ns
+to the transient. The late-read, full-sweep and mismatch records below were
+taken with the 2.5 ns read.
 
 **Off bank plates had no defined level.** The NMOS pull (gate VDD, source
 ONB) leaves an off plate near VDD - Vt and then charges it in weak inversion.
@@ -288,7 +299,7 @@ slow on the extracted core: the VBP diode drawn at w 640 um, l 3 um (same W/L,
 ten times the gate area) read 27.7 ns; at w 960 um, l 4.5 um it read
 48.4 ns; an eighth of the VBP mirror's width did not settle. The planted
 patch is the second: a longer diode kept at the same W/L holds the same
-current but loads VBP with about 30 pF.
+current but loads VBP with tens of picofarads of gate.
 
 **The LO detector switched gradually.** The detector in the pre-amp is now a
 comparator with hysteresis. Its sensing pair, coupled off the LO, is compared
@@ -507,3 +518,70 @@ compared code by code with the coverage bench's measured and fitted codes):
 The coverage bench's 2.5 ns read after a code step therefore agrees with a
 read after 5 ns within 1 MHz at every code, and its bit fit gives the codes
 that it does not measure within 0.4 MHz.
+
+## Crossings
+
+`make crossings` runs the start-up, coverage, buffer and detector benches
+once, on the extracted core, at the crossings of the specification's ranges
+that the locked corners lack (records/records.toml): fast_low (ff, 85 C,
+1.08 V, passives bcs), slow_fast_rc (ss, 85 C, 1.08 V, passives bcs) and
+fast_slow_rc (ff, -40 C, 1.32 V, passives wcs). Slow and cold is the locked
+corner slow, which the sign-off runs for every row. The start-up, coverage
+and buffer runs came before the detector change below, which does not touch
+the LO load (the detector's loads are DC only).
+
+| crossing | gap | least overlap | buffer swing | TEST_EN shift | start-up t90 |
+|---|---|---|---|---|---|
+| fast_low | 0 MHz | 73.37% | 581.6 mVpp | 0.087 MHz | 10.11 ns |
+| slow_fast_rc | 0 MHz | 70.24% | 511.4 mVpp | 0.028 MHz | 13.61 ns |
+| fast_slow_rc | 0 MHz | 64.16% | 745.3 mVpp | 0.201 MHz | 8.16 ns |
+
+Every core row holds at every crossing. The detector did not.
+
+**The second divider stage rang with its clock held.** At slow_fast_rc with
+no LO, clk_div toggled at 360 to 800 MHz although the detector held the
+first stage's clock 335 mV apart. The first stage stood still, but through
+the level shift it held the second stage's clock only 0.24 V apart, and with
+low-ohmic loads at ss and 85 C the second stage's 8u hold pair could not
+keep its state against the half-open track pair, so the stage rang as a ring
+of two latches. A scratch run of the same corner with a 10u hold pair stayed
+static, and 12u is used.
+
+**The detector never released at ff, -40 C.** At fast_slow_rc the detector
+held the divider static at every step up to 435 mVpp of LO and at a start
+with 583 mVpp, so a running core would have counted nothing. The sensing and
+reference pairs draw a current that grows as exp(drop / nVt), which is
+largest at -40 C, and with high-ohmic 70u loads the reference pulled its
+load down to 0.18 V. The comparator's inputs then sat below its threshold
+and it could not switch. At 40u the loads sit at 0.45 V or more with no LO
+at all seven corners (scratch transients), and the detector releases there
+for a start with 587 mVpp.
+
+With both changes, the detector bench (`make detector` and the crossings,
+extracted core not involved, since the bench drives the buffer from a
+source) reads:
+
+| corner | stray steps | release | hold | quiet start | driven start |
+|---|---|---|---|---|---|
+| tt | 0 | 382.4 mVpp | 273.5 mVpp | static | LO / 8 |
+| slow | 0 | 333.0 mVpp | 221.3 mVpp | static | LO / 8 |
+| slow_hot | 2 | 361.9 mVpp | 255.7 mVpp | static | LO / 8 |
+| fast | 0 | 414.4 mVpp | 309.0 mVpp | static | LO / 8 |
+| fast_low | 0 | 379.2 mVpp | 343.8 mVpp | static | LO / 8 |
+| slow_fast_rc | 3 | 291.2 mVpp | below 155 mVpp | static | LO / 8 |
+| fast_slow_rc | post failed | above 435 mVpp | | static | LO / 8 at 587 mVpp |
+
+Three misses stay, and signoff/pending lists them (detector-crossings). At
+slow_hot the two stray steps are the release and the hold themselves: near
+its threshold the comparator took about 16 ns to decide, inside the step's
+read window. At slow_fast_rc the hold lies below the first stage's least
+dividing swing there (between 244 and 272 mVpp), so from 155 to 244 mVpp
+clk_div is neither static nor LO / 8. At fast_slow_rc the release lies between 435 and
+587 mVpp, above the sweep. In every case a dead core leaves clk_div static
+and a running core, whose LO is 511 mVpp or more at every corner and
+crossing, divides. The threshold spreads about 3:1 over the crossings
+because the reference drop follows rppd while the pairs follow nVt; a
+reference that tracks the first stage's sensitivity is the fix, and it is
+not built. The project's own rows in records/records.toml (detector_stray,
+detector_quiet_static, detector_driven_divides) keep these cases.
+
