@@ -41,10 +41,11 @@ nothing, and its estimates are its own.
        Coverage measures 20 codes (each carry at its lowest and highest
        code). Power is a command bench of two runs. The full sweep is a make
        target.
-     - The design notes' budgets by run: the full run of 2026-12-25 used
-       146 CPU minutes and 30 minutes on 8 cores, with buffer, pulling and
-       whole over the plan. .ci/run prints its wall time. The full sweep is
-       not built yet and is listed as pending.
+     - The design notes' budgets by run on the extracted core: the
+       clean-clone run of commit 9b541d1 used about 326 run-minutes and 51
+       minutes on 8 cores, over the plan's 230 and 30, and stays listed in
+       signoff/pending (plan-ci-time). .ci/run prints its wall time. The full
+       sweep is a make target (``make fullsweep``).
    * - 3
      - A row with mismatch samples runs them at tt only, so the coverage rows
        never ran at slow or fast.
@@ -52,9 +53,9 @@ nothing, and its estimates are its own.
      - Each coverage figure has a row at every corner and a row with eight
        samples.
      - Locked rows coverage_gap, coverage_gap_mismatch, code_overlap and
-       code_overlap_mismatch. Full run: gap 0 MHz at all four corners and in
-       all 8 samples; least overlap 34.81% at slow_hot and 49.88% over the
-       samples, on the schematic core.
+       code_overlap_mismatch. Clean-clone run of commit 9b541d1, extracted
+       core: gap 0 MHz at all four corners and in all 8 samples; least
+       overlap 61.83% at slow_hot and 65.02% over the samples.
    * - 4
      - One aggressor tone 20 MHz from the loop lands 1.4 or 41 MHz from the
        clover, whose carrier sits lower, so the rejection measures the bench
@@ -64,9 +65,9 @@ nothing, and its estimates are its own.
        gets its own tone 20 MHz above its own measured carrier, at one source
        level.
      - Pulling bench, which prints both free-running carriers and both tones.
-       Full run at tt: carriers 5.1834 GHz (clover) and 5.1850 GHz (loop),
-       tones 5.2034 and 5.2050 GHz, beats 18.79 and 15.25 MHz, rejection
-       39.82 dB.
+       Clean-clone run of commit 9b541d1 at tt: carriers 5.1959 GHz
+       (clover) and 5.1974 GHz (loop), tones 5.2159 and 5.2174 GHz, beats
+       19.06 and 15.38 MHz, rejection 39.80 dB.
    * - 5
      - After a good count a dead oscillator returns the stale count with
        PASS = 1. Clearing on the gate's first clk_div edge loses a count, and
@@ -95,9 +96,9 @@ nothing, and its estimates are its own.
      - minor
      - The pre-amp of fault 6 stays on in both modes.
      - Buffer bench, which runs each TEST_EN state at codes 0 and 63 and
-       prints both swings and the carrier shift: 0.141 MHz at tt and at most
-       0.173 MHz (slow_hot) in the full run, under 2 counts at
-       WINDOW = 4095.
+       prints both swings and the carrier shift: 0.110 MHz at tt and at most
+       0.291 MHz (slow_hot) in the clean-clone run of commit 9b541d1, under
+       3 counts at WINDOW = 4095.
    * - 8
      - vbp settles in 24 to 89 ns from IBIAS alone, and a TRIM step from 7 to
        8 lifts vbp about 0.3 V and stops the LO for 10 to 20 ns.
@@ -105,8 +106,9 @@ nothing, and its estimates are its own.
      - vbp from a 160 uA diode fed by an 8x mirror of IBIAS. Each slice's
        TRIM switch sits in series with its drain.
      - Startup bench at slow, with the TRIM step from 7 to 8 and the least
-       envelope after it: t90 14.52 ns, and the envelope no lower than 96.95%
-       of its level before the step in the full run.
+       envelope after it: t90 13.87 ns on the extracted core, and the
+       envelope no lower than 92.9% of its level before the step, in the
+       clean-clone run of commit 9b541d1.
    * - 9
      - Rppd bias of the bank's bottom plates takes about 1.4 mS from the tank
        at code 0, so Rp falls to about 450 ohm and the start-up gain at

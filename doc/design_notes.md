@@ -211,6 +211,37 @@ whole run carries the counter through d_cosim. signoff started the twelve
 coverage runs first and pulling, the longest run, only 9 minutes in, so
 pulling set the end of the run at 30 minutes.
 
+## Budgets by run on the extracted core
+
+Minutes of each bench in the clean-clone `.ci/run` of commit 9b541d1
+(2026-12-25), from the times of its run folders. Each run is one ngspice
+thread, and the machine held at most nine of them on its 8 cores, so a run's
+minutes are close to its CPU minutes. The two configurations ran side by
+side. The whole CI took 51 minutes against the plan's 30, and about 326
+run-minutes against the plan's 230.
+
+| bench | runs | minutes | plan |
+|---|---|---|---|
+| coverage | 4 corners + 8 samples | 145 (10.9 to 17.8 a run) | 48 |
+| whole | 4 corners | 76 (18.0 to 21.9 a run) | 32 |
+| buffer | 4 corners | 39 (8.8 to 11.5 a run) | 8 |
+| pulling | tt | 21.5 | 14 |
+| deadcore | tt | 10.1 | not in the plan |
+| startup, kultank and core | slow, twice | 8.1 and 12.0 | 2 |
+| startup, planted VBP fault | slow | 7.4 | |
+| power | tt, two runs | 6.1 | 6 |
+| phasenoise | tt | 0.8 | 1 |
+
+The extracted core costs more than the plan allowed. Each coverage run took
+10.9 to 17.8 minutes against 4.5 to 6.1 in the first cut, from the extracted
+core's wiring (the schematic's 482 devices, but 2509 fF in many small
+capacitors) and from the settled schedule, now 200 ns; we did not run the
+two apart. With about 326 run-minutes on 8 cores the run cannot end before
+41 minutes, and queueing and the planted fault's start-up rerun at the end
+made it 51. We have not cut a run to meet 30 minutes, since every run holds
+a locked row at a locked corner or sample count. The time-outs were raised
+to 20 to 40 minutes so that a loaded machine cannot cut a run short.
+
 ## Corners and the review's repairs
 
 **Coverage read the core while it was starting.** At slow_hot the core starts
@@ -232,7 +263,9 @@ extracted core refused the coverage run at slow: code 2 at 0.2 V drifted
 its step, then 1.7, 0.5 and 0.2 MHz high at 2.4, 2.8 and 3.2 ns, so the
 read caught the tail of the carry settling, which the pulls make slowest at
 -40 C. The low half is now 5.5 ns and read from 3.5 ns on, which adds 20 ns
-to the transient. The late-read, full-sweep and mismatch records below were
+to the transient. Rerun at slow (`signoff sim signoff/kultank.toml coverage
+--corner slow --samples 0`): largest drift 0.149 MHz, largest envelope
+change 0.24%, gap 0 MHz, least overlap 63.44%. The late-read, full-sweep and mismatch records below were
 taken with the 2.5 ns read.
 
 **Off bank plates had no defined level.** The NMOS pull (gate VDD, source
@@ -290,7 +323,8 @@ tried in scratch copies showed it: an eighth of the header current read
 24.4 ns "met". The TRIM step is now at 80 ns, the final amplitude is read
 over 75 to 80 ns, and the post refuses a core whose envelope moves by more
 than 1% there (tests/test_startup_post.py). On the extracted core at slow
-the bench reads t90 16.27 ns.
+the bench read t90 16.27 ns when it was changed; the clean-clone run of
+commit 9b541d1 reads 13.87 ns.
 
 **The planted start-up fault.** A fault that makes the core squeg or grow
 past 80 ns is refused by the post, and signoff counts a refused run as no
@@ -477,7 +511,7 @@ and loops are:
 
 | path or loop | kind | how its start is shown |
 |---|---|---|
-| IBIAS diode, NREF reference, 8x mirror, VBP diode, header slices | open mirrors | startup bench at slow, t90 16.27 ns on the extracted core; the planted VBP diode fault delays it to 48 ns |
+| IBIAS diode, NREF reference, 8x mirror, VBP diode, header slices | open mirrors | startup bench at slow, t90 13.87 ns on the extracted core; the planted VBP diode fault delays it to 48.7 ns (clean-clone run of commit 9b541d1) |
 | VGP replica (rppd drop over a 1/32 PMOS) to the PMOS pair's gates through rhigh | open replica | startup bench; header headroom printed by the sizing bench |
 | VBN diode to the tails of buffer, pre-amp, divider and converter | open mirror | whole and buffer benches, the LO settled within 2 ns of the core |
 | gate-bias replicas of the buffer, pre-amp clock and divider clock | open replicas | whole, buffer and detector benches |
@@ -528,7 +562,8 @@ that the locked corners lack (records/records.toml): fast_low (ff, 85 C,
 fast_slow_rc (ff, -40 C, 1.32 V, passives wcs). Slow and cold is the locked
 corner slow, which the sign-off runs for every row. The start-up, coverage
 and buffer runs came before the detector change below, which does not touch
-the LO load (the detector's loads are DC only).
+the LO load (the detector's loads are DC only), and the coverage runs read
+each code from 2.5 ns, before the move to 3.5 ns.
 
 | crossing | gap | least overlap | buffer swing | TEST_EN shift | start-up t90 |
 |---|---|---|---|---|---|
