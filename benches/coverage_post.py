@@ -103,11 +103,28 @@ def settled_rows(path, vdd, reads):
     return rows
 
 
+RANGE_HEADER = "code,low_hz,high_hz"
+
+
 def write_ranges(path, ranges):
     with open(path, "w") as handle:
-        handle.write("code,low_hz,high_hz\n")
+        handle.write(RANGE_HEADER + "\n")
         for code in sorted(ranges):
             handle.write(f"{code},{ranges[code][0]:.6e},{ranges[code][1]:.6e}\n")
+
+
+def read_ranges(path):
+    """{code: (low, high)} in Hz from a table that write_ranges wrote."""
+    ranges = {}
+    with open(path) as handle:
+        if handle.readline().strip() != RANGE_HEADER:
+            raise MeasureError(f"{path}: not a range table")
+        for line in handle:
+            code, low, high = line.split(",")
+            if int(code) in ranges:
+                raise MeasureError(f"{path}: code {code} read twice")
+            ranges[int(code)] = (float(low), float(high))
+    return ranges
 
 
 def main():

@@ -5,28 +5,27 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
+from coverage_post import BAND, CODES, read_ranges  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.coverage import gap_overlap  # noqa: E402
 
-BAND = (5.10e9, 5.40e9)
-MEASURED = {0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63}
+MEASURED = set(CODES)
 
 
-def read_ranges(pattern):
-    ranges = {}
+def read_tables(pattern):
+    """Ranges of every table that matches, each code from one table only."""
     paths = sorted(glob.glob(pattern, recursive=True))
     if not paths:
         raise MeasureError(f"no range table matches {pattern}")
+    ranges = {}
     for path in paths:
-        with open(path) as handle:
-            if handle.readline().strip() != "code,low_hz,high_hz":
-                raise MeasureError(f"{path}: not a range table")
-            for line in handle:
-                code, low, high = line.split(",")
-                if int(code) in ranges:
-                    raise MeasureError(f"{path}: code {code} read twice")
-                ranges[int(code)] = (float(low), float(high))
+        table = read_ranges(path)
+        twice = sorted(set(table) & set(ranges))
+        if twice:
+            raise MeasureError(f"{path}: codes {twice} read twice")
+        ranges.update(table)
     return ranges
 
 
@@ -35,8 +34,8 @@ def main():
         print("usage: compare_sweep.py COVERAGE_RUN_FOLDER FULLSWEEP_RUN_FOLDER")
         return 2
     try:
-        coverage = read_ranges(os.path.join(sys.argv[1], "**", "coverage_ranges.csv"))
-        sweep = read_ranges(os.path.join(sys.argv[2], "**", "fullsweep_ranges.csv"))
+        coverage = read_tables(os.path.join(sys.argv[1], "**", "coverage_ranges.csv"))
+        sweep = read_tables(os.path.join(sys.argv[2], "**", "fullsweep_ranges.csv"))
         missing = sorted(set(range(64)) - set(sweep))
         if missing:
             raise MeasureError(f"the full sweep lacks codes {missing}")

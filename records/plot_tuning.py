@@ -4,7 +4,6 @@ Each argument is a coverage run folder of signoff, build/signoff/NAME/spec/cover
 whose post wrote coverage_ranges.csv.
 """
 
-import csv
 import os
 import sys
 
@@ -13,14 +12,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+
+from coverage_post import read_ranges  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
 BAND = (5.15, 5.35)
 COLOURS = {"slow": "tab:blue", "slow_hot": "tab:purple", "tt": "tab:green", "fast": "tab:red"}
-
-
-def read_ranges(path):
-    with open(path) as handle:
-        return [(int(row["code"]), float(row["low_hz"]) / 1e9, float(row["high_hz"]) / 1e9)
-                for row in csv.DictReader(handle)]
 
 
 def main():
@@ -37,10 +36,15 @@ def main():
         if not os.path.isfile(path):
             print(f"plot failed: {path}: no such file")
             return 1
-        rows = read_ranges(path)
-        colour = COLOURS.get(corner, "black")
-        axes.vlines([code + offset for code, _, _ in rows], [low for _, low, _ in rows],
-                    [high for _, _, high in rows], color=colour, linewidth=1.2, label=corner)
+        try:
+            ranges = read_ranges(path)
+        except MeasureError as error:
+            print(f"plot failed: {error}")
+            return 1
+        codes = sorted(ranges)
+        axes.vlines([code + offset for code in codes], [ranges[code][0] / 1e9 for code in codes],
+                    [ranges[code][1] / 1e9 for code in codes], color=COLOURS.get(corner, "black"),
+                    linewidth=1.2, label=corner)
 
     axes.set_xlabel("BANK code")
     axes.set_ylabel("carrier, VTUNE 0.2 to 1.0 V (GHz)")
