@@ -134,7 +134,7 @@ last detector change, which does not touch the LO load.
 | `make fullsweep` | all 64 codes at both control ends, each read after it has settled, at tt, slow_hot and fast, compared with the coverage bench | gap 0 MHz, least overlap 61.90% (slow_hot), within 1 MHz of the coverage bench |
 | `make lateread` | 31 to 32 and 32 to 31 at slow_hot, read at the coverage bench's window and 300 ns later | largest shift -0.76 MHz |
 | `make sizing` | start-up gain at code 0, VTUNE 1.0 V | 2.36 at slow_hot, 3.11 to 3.85 elsewhere |
-| `make detector` | LO swing stepped through 150 to 450 mVpp and back, at tt, slow, slow_hot and fast | no stray step at tt, slow and fast; 2 at slow_hot, at the release and hold (pending) |
+| `make detector` | LO swing stepped through 150 to 450 mVpp and back, at tt, slow, slow_hot and fast, on the schematic blocks from the buffer on (the bench has no core) | no stray step at tt, slow and fast; 2 at slow_hot, at the release and hold (pending) |
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.08 V, and the passives opposite the transistors | core rows hold at every crossing (least overlap 64.16%, least swing 511.4 mVpp, slowest t90 13.61 ns); the detector misses at slow_fast_rc and fast_slow_rc (pending) |
 | `make budget` | area, tank wiring and carry steps from the extraction | the table above |
 

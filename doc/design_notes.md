@@ -435,6 +435,14 @@ benches' altermod and alter reach the same device in both netlists.
 signoff/core.toml names the result as the core's `extracted`, and signoff
 checks it against the schematic and Magic's capacitance.
 
+**startup_core failed on undrawn surroundings.** The first clean-clone run
+(commit fb27faf) failed the row in signoff/core.toml, because the start-up
+bench also holds the bias, coil, buffer and pre-amp, which that
+configuration listed as cells without layout. They are the row's test
+surroundings, not part of the drawn core, so core.toml now takes them in as
+fixed netlists through its spice includes, and the row is judged on the
+extracted core (13.87 ns at slow, clean-clone run of commit 9b541d1).
+
 **Layout failures met.** Via1 to Via4 arrays over 3 x 3 need 0.29 um spacing
 (V1.b1). Four ptap1 PCells overlapping at the ring's corners put contacts on
 top of each other; the ring is four pieces that do not overlap, joined by one
