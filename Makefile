@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup bank layout plot plot-tuning rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
+.PHONY: setup bank layout plot plots rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -27,11 +27,13 @@ $(LAYOUT): layout/vco_core.py layout/pair.py layout/bank.py layout/header.py lay
 plot: $(LAYOUT)
 	$(PYTHON) layout/plot.py $(LAYOUT) doc/vco_core.png
 
-# the datasheet's tuning plot, generated from the last signoff run of kultank
-COVERAGE_RUNS := $(addprefix build/signoff/kultank/spec/coverage/,slow slow_hot tt fast)
+# the datasheet's curves, generated from a signoff run of kultank (RUN) and the model's records
+RUN ?= build/signoff/kultank/spec
 
-plot-tuning:
-	$(PYTHON) records/plot_tuning.py doc/tuning.png $(COVERAGE_RUNS)
+plots:
+	$(PYTHON) records/plot_datasheet.py tuning doc/tuning.png $(addprefix $(RUN)/coverage/,slow slow_hot tt fast)
+	$(PYTHON) records/plot_datasheet.py startup doc/startup.png $(RUN)/startup/slow
+	$(PYTHON) records/plot_datasheet.py pulling doc/pulling.png $(RUN)/pulling/tt
 
 rules: $(LAYOUT)
 	$(PYTHON) layout/rules.py $(LAYOUT)
