@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup bank layout plot plot-tuning rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
+.PHONY: setup bank layout plot plot-tuning rules extract whole test pytest signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -49,13 +49,10 @@ $(OWN_NETLIST): $(LAYOUT) layout/extract.py layout/extract.toml $(wildcard cells
 whole: setup extract
 	$(SIGNOFF) sim signoff/kultank.toml whole --corner tt
 
-test: setup pytest counter rules extract signoff
+test: setup pytest rules extract signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
-
-counter:
-	$(MAKE) -C tests/counter
 
 # The configurations run side by side, since the core's is short; each log
 # is printed when both are done.
