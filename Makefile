@@ -127,3 +127,9 @@ fullsweep:
 
 clean:
 	rm -rf build
+
+# the counter's stock OpenROAD flow, timed at the slow and fast Liberty, in build/flow
+.PHONY: flow
+
+flow:
+	$(PYTHON) flow/run.py build/flow
