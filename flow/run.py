@@ -100,6 +100,12 @@ def corner_slack(text, source):
     """Worst of setup and hold slack, both slacks and the electrical violations, from slack.tcl's log."""
     if re.search(r"^\[?ERROR|^Error", text, re.M):
         raise FlowError(f"{source} holds an error")
+
+    # A timer warning, such as a constraint whose object matched nothing, voids the figures.
+    warning = re.search(r"^\[WARNING STA-.*$", text, re.M)
+    if warning:
+        raise FlowError(f"{source}: {warning.group(0)}")
+
     found = {}
     for name in ("setup", "hold", "unannotated", "electrical"):
         lines = re.findall(rf"^figure {name} (\S+)\s*$", text, re.M)

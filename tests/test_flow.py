@@ -95,6 +95,12 @@ def test_tool_error_fails():
         flow.corner_slack(text, "case")
 
 
+def test_timer_warning_fails():
+    text = sta_log().replace("Startpoint:", "[WARNING STA-0349] instance 'ack_sync_1*' not found.\nStartpoint:", 1)
+    with pytest.raises(flow.FlowError, match="STA-0349"):
+        flow.corner_slack(text, "case")
+
+
 # Routing
 
 def write_metrics(tmp_path, change):
