@@ -77,10 +77,13 @@ nothing, and its estimates are its own.
        clk_div count, released before the gate opens. Counting starts on the
        first synchronised gate edge. An acknowledge returns. PASS needs the
        acknowledge, no saturation and the limits.
-     - Counter Icarus run (normal count, stopped clk_div after a good count,
-       saturation): 12 checks passed, 0 failed; the stopped clk_div gives
-       COUNT 0 and PASS 0, the saturated count PASS 0. count_whole row. The full logic bench with fractional
-       counts is not built yet and is listed as pending.
+     - The counter bench (41 cases in Icarus, signoff sim at tt on commit
+       8882f17): fractional counts .1 and .9 at ten phases each, the
+       oscillator dying after a good count (held low, held high, and within
+       a gate), and a saturated count with COUNT_MAX all ones, which reads
+       PASS 0. failures 0, count_error 0.9. The planted logic fault (PASS
+       without the saturation flag) is caught by logic_failures. count_whole
+       row.
    * - 6
      - The LO common mode (about 0.96 V) leaves the first latch's clock pair
        0.04 V at the crossing, with no margin at 6.0 GHz.
@@ -126,16 +129,22 @@ nothing, and its estimates are its own.
        frequency measured between the gate edges, with REF_CLK at 100 MHz
        and a 10-period gate. Band and trim resolution belong to the logic
        bench at tester windows.
-     - count_whole row; count_logic row (logic bench pending).
+     - count_whole row; the counter bench's tester windows (REF_CLK 50 MHz,
+       WINDOW 4095, limits 52723 and 54771, carriers 1.5 counts inside and
+       outside each band edge) under count_logic.
    * - 11
      - At 800 MHz on the slow Liberty a nibble counter with a registered
        carry has -0.16 ns of slack, and COUNT to PASS across the clocks about
        -0.8 ns.
      - major
      - A 2-bit prescaler and registered carries; COUNT is captured into
-       REF_CLK flops before the compare, under a datapath-only maximum delay
-       equal to the fixed wait.
-     - Flow rows slack_slow and slack_fast (flow pending).
+       REF_CLK flops before the compare, under a maximum delay that ignores
+       clock latency (OpenSTA has no -datapath_only) equal to the fixed
+       wait of 20 ns.
+     - The flow bench on the routed counter (signoff sim at tt on commit
+       8882f17): worst slack 0.1048 ns at the slow Liberty (setup 0.1612 ns
+       on the clk_div clears) and 0.1103 ns at the fast, with 5% derate, no
+       route violations; rows slack_slow, slack_fast and route_violations.
    * - R1
      - With a dead core and TEST_EN high, the pre-amp's outputs are balanced,
        the first /2 stage has no differential clock, and its two latches form

@@ -21,9 +21,9 @@ module freq_counter (
     output logic        PASS
 );
 
-    // The count crossing into REF_CLK is constrained to this wait
-    // (set_max_delay -datapath_only), so keep the two equal. clk_div must give
-    // nine edges within it to flush the synchroniser and the carries.
+    // The count crossing into REF_CLK is constrained to this wait (a maximum
+    // delay that ignores clock latency), so keep the two equal. clk_div must
+    // give nine edges within it to flush the synchroniser and the carries.
     localparam int unsigned SETTLE_PERIODS = 2;
     localparam int unsigned CAPTURE_TRIES  = 3;
 
