@@ -628,3 +628,58 @@ reference that tracks the first stage's sensitivity is the fix, and it is
 not built. The project's own rows in records/records.toml (detector_stray,
 detector_quiet_static, detector_driven_divides) keep these cases.
 
+
+## Counter bench and reset test
+
+The counter bench (benches/counter_tb.sv, run by benches/counter.py in
+Icarus) drives clk_div from an oscillator model in SystemVerilog whose edges
+are timed from a fixed origin, so rounding never becomes a frequency error.
+Its 41 cases cover the whole-circuit set-up (REF_CLK 100 MHz, WINDOW 10),
+counts ending in .1 and .9 at ten phases each, an oscillator that dies after
+a good count (held low, held high, and within a gate), WINDOW 0 and 4095,
+tester windows at 50 MHz with the limits at the band's edges, and a count
+that saturates with COUNT_MAX all ones. The reset test runs two counters,
+one of them with clk_div stopped from power-up, asserts RST_N with the
+clocks running and with clk_div stopped, and samples the outputs for
+unknowns every REF_CLK period from one period into the first reset.
+
+`signoff sim signoff/kultank.toml counter` on commit 8882f17: failures 0,
+count_error 0.9 counts, reset_unknowns 0, 32 s of CPU. The 0.9 is a .1 or
+.9 count landing on its far neighbour, which a correct counter does at some
+phases of the gate. The bench found no fault in the counter. Two faults of
+the bench itself were met and mended. Icarus 13 takes $isunknown of a
+concatenation as true inside an if, so the bench tests the XOR of the bits
+against x instead. The unknown-output sampling first started in the step
+that asserted RST_N, before the asynchronous clear took effect, and now
+starts one period into the reset.
+
+A count of exactly 2^20 - 1 is a real count and passes when COUNT_MAX is all
+ones. Only a count past it sets the saturation flag, which the bench checks.
+WINDOW = 0 gives a gate of one REF_CLK period.
+
+## Counter flow
+
+flow/run.py takes freq_counter through the kit's stock OpenROAD flow with
+CORNERS = slow fast, then times the routed result one corner at a time in
+OpenROAD with that corner's Liberty, the flow's SPEF and the 5% derate
+(flow/slack.tcl). `signoff sim signoff/kultank.toml flow` on commit 8882f17:
+734 cells (119 flops) on a 200 x 200 um die at 47% use, no route violations
+or antenna nets, worst slack 0.1048 ns at slow (hold at the START input;
+setup 0.1612 ns on the clk_div clears) and 0.1103 ns at fast (hold from
+ack_sync_1 to ack), no slew, capacitance or fanout violations. The run took
+91 s and about 2 CPU minutes.
+
+Two failures were met. The first routed run broke the Liberty fanout limit
+of 8 on the REF_CLK tree, because CTS_BUF_DISTANCE of 100 put no buffers in
+the upper branches and the root drove 16 leaf buffers; 50 keeps every driver
+within 8. Before placement the clk_div clears showed -0.62 ns of setup, since
+the clear net reaches every clk_div flop through one gate with no buffers yet;
+the placer's repair buffers it, and it stays the worst slow setup path.
+
+OpenSTA has no -datapath_only, so the COUNT crossing is a set_max_delay of
+20 ns (two REF_CLK periods, the counter's fixed wait) with
+-ignore_clock_latency, and its hold check is cut. The flow's parasitics come
+from the platform's one nominal extraction rule file, so the wires are
+nominal at both corners under the 5% derate. A scratch extraction with the
+wire RC scaled by 1.11 at slow and 0.89 at fast, not committed, gave 0.098 ns
+at slow and 0.111 ns at fast.
