@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup bank layout plot plot-tuning rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector
+.PHONY: setup bank layout plot plot-tuning rules extract whole test pytest counter signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector model-tuning model-lockrange
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -76,7 +76,7 @@ RECORDS := build/records
 JOBS ?= 4
 SWEEP_CORNERS := tt slow_hot fast
 
-records: sizing lateread coverage-mismatch fullsweep budget crossings
+records: sizing lateread coverage-mismatch fullsweep budget crossings model-tuning model-lockrange
 
 sizing:
 	@mkdir -p $(RECORDS)
@@ -127,3 +127,15 @@ fullsweep:
 
 clean:
 	rm -rf build
+
+# From the phase-domain model, with its parameters from block runs at each corner
+model-tuning:
+	@mkdir -p $(RECORDS)
+	for corner in tt slow slow_hot fast; do \
+	  $(SIGNOFF) sim records/records.toml modeltuning --corner $$corner --out $(RECORDS)/model_tuning_$$corner; \
+	done 2>&1 | tee $(RECORDS)/model_tuning.log
+
+model-lockrange:
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim records/records.toml modellevel --corner tt --out $(RECORDS)/model_lockrange 2>&1 \
+	  | tee $(RECORDS)/model_lockrange.log
