@@ -55,7 +55,7 @@ def main():
 
     # The model: tuning from the clover core, coupling from the loop coil
     model = pm.parameters(tune, admittance, coil, coupling="m_loop")
-    pm.print_parameters(model, tune, coil, TAG)
+    pm.print_parameters(model, tune, coil, TAG, "m_loop")
     carriers = pm.model_tuning(model, model_env, TAG)
     for control, value in zip(pm.VTUNE_ENDS, carriers[pm.CODE]):
         print(f"{TAG}: model code {pm.CODE} at {control} V: {value / 1e9:.6f} GHz, "

@@ -23,7 +23,7 @@ def tuning(header, netlist, corner):
     tune, admittance, coil = pm.tank_blocks(header, netlist, TAG)
     model = pm.parameters(tune, admittance, coil)
     print(f"{TAG}: tuning at {corner}, from the model with parameters from block runs at {corner}")
-    pm.print_parameters(model, tune, coil, TAG)
+    pm.print_parameters(model, tune, coil, TAG, "m_clover")
     carriers = pm.model_tuning(model, pm.compile_model(os.getcwd()), TAG, CONTROLS)
     with open("model_tuning.csv", "w") as handle:
         handle.write("code," + ",".join(f"f_{control:.1f}v_hz" for control in CONTROLS) + "\n")
@@ -47,7 +47,7 @@ def level(header, netlist, corner):
     env = pm.compile_model(os.getcwd())
     print(f"{TAG}: loop lock range against aggressor level at {corner}, from the model, two tones a level")
     model = pm.parameters(tune, admittance, coil, coupling="m_loop")
-    pm.print_parameters(model, tune, coil, TAG)
+    pm.print_parameters(model, tune, coil, TAG, "m_loop")
     with open("model_lock.csv", "w") as handle:
         handle.write("source_v,offset_hz,beat_upper_hz,beat_lower_hz,lock_hz\n")
         for amplitude in LEVELS:

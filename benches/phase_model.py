@@ -25,7 +25,6 @@ from measure.wave import column, read_wrdata  # noqa: E402
 CODE = 32
 BITS = 6
 V_MID = 0.6
-TUNE_POINTS = (0.6, 0.2, 1.0)
 AC_CODES = (0, 1, 2, 4, 8, 16, 32)
 VTUNE_ENDS = (0.2, 1.0)
 
@@ -316,8 +315,8 @@ xmix_n lo_n 0 cap_cmim w=7.3u l=7.3u
 xclock clk_div 0 cparasitic c=4f
 
 * The pulling bench's integration: trapezoidal rule at 10 ps and the
-* default reltol. The carrier reads about 49 MHz low at this step, so the
-* free run that places the tones uses the same.
+* default reltol. This step reads the carrier low, so the free run that
+* places the tones uses the same.
 .options reltol=1e-3 method=trap
 
 .save v(lo_p) v(lo_n)
@@ -472,8 +471,8 @@ def parameters(tune, admittance, coil, coupling="m_clover"):
     return model
 
 
-def print_parameters(model, tune, coil, tag):
-    print(f"{tag}: model parameters (tuning from the clover core, coupling from the loop coil)")
+def print_parameters(model, tune, coil, tag, coupling):
+    print(f"{tag}: model parameters, tuning from the clover core, coupling from the {coupling[2:]} coil")
     print(f"model_l_nh = {model['L'] * 1e9:.5f}")
     print(f"model_c_fixed_ff = {model['C_fixed'] * 1e15:.3f}")
     for bit in range(BITS):
@@ -482,6 +481,9 @@ def print_parameters(model, tune, coil, tag):
     print(f"model_c_var2_ff_per_v2 = {model['C_var2'] * 1e15:.4f}")
     print(f"model_q = {model['Q']:.4f}")
     print(f"model_a_v = {model['A']:.4f}")
+    resistance = model["Q"] * 2 * math.pi * tune["frequency"][V_MID] * model["L"]
+    print(f"model_rp_ohm = {resistance:.2f}")
+    print(f"model_i_osc_ma = {model['A'] / resistance * 1e3:.4f}")
     print(f"model_core_ma = {tune['current'] * 1e3:.4f}")
     print(f"model_l_agg_nh = {model['L_agg'] * 1e9:.5f}")
     print(f"model_m_ph = {model['M'] * 1e12:.4f}")
