@@ -1,0 +1,288 @@
+# kultank datasheet
+
+kultank is a 5.15 to 5.35 GHz LC VCO hard macro on IHP SG13G2 for the local
+oscillator of a 5 GHz WLAN radio whose power amplifier shares the die. The
+tank coil is a four-leaf clover. The amplifier's field induces opposite
+voltages in neighbouring lobes, so the pulling spur sits about 40 dB below
+that of a plain loop of the same inductance, Q and coupling. A 6-bit bank of
+MIM capacitors sets the band and an accumulation-MOS varactor tunes within a
+code. A resistively loaded buffer drives the mixer, and a CML divide-by-8
+with a frequency counter lets a tester check band and trim on the production
+line.
+
+The macro runs from one 1.08 to 1.32 V supply (VDD) and a logic supply
+(VDDD) of the same range, over -40 to 85 C, on sg13_lv devices only. The
+oscillator core is a drawn cell of 120.00 x 117.72 um. The coil is a lumped
+model here and is placed by the integrator beside the core's top edge.
+
+## Block diagram
+
+```
+        VDD                                                          VDDD
+         |                                                             |
+  IBIAS-[bias]--vbp--[header, TRIM[3:0]]                               |
+         |  \--vgp      | vtop                                         |
+         |    \-------[PMOS pair, gates AC coupled]                    |
+         |  TANKP=======[NMOS pair, DC coupled   ]=====TANKN --[clover coil]
+         |              [varactors]<-- VTUNE                           |
+         |              [bank 6 bit]<-- BANK[5:0]                      |
+         |              ||                                             |
+         +--[LO buffer, AC coupled]==LO_P/LO_N --> mixer, 80 fF per side
+         |              ||                                             |
+         +--[pre-amp]==[div8: three CML /2, TEST_EN]==[cml2cmos]--clk_div--[freq_counter]
+                                                 REF_CLK, RST_N, START, WINDOW,
+                                                 COUNT_MIN/MAX -> COUNT, DONE, PASS
+```
+
+## Pins
+
+| pin | dir | function |
+|---|---|---|
+| VDD, VSS | supply | core, buffer, pre-amp, divider, bias; 1.08 to 1.32 V |
+| VDDD | supply | level converter and counter; 1.08 to 1.32 V |
+| IBIAS | in | 20 uA drawn out of the pin by the chip's bias generator |
+| VTUNE | in | varactor control, 0.2 to 1.0 V |
+| BANK[5:0] | in | bank code, CMOS levels; a higher code is a lower carrier |
+| TRIM[3:0] | in | core current, 8 slices always on plus TRIM; 8 is nominal |
+| TEST_EN | in | powers the divider, converter and counter |
+| LO_P, LO_N | out | differential LO to the mixer, 80 fF per side |
+| TANKP, TANKN | coil | coil ports on TopMetal2 at the core's top edge |
+| REF_CLK, RST_N, START | in | tester clock, asynchronous reset (low), start a count (rising edge) |
+| WINDOW[11:0] | in | gate length in REF_CLK periods |
+| COUNT_MIN[19:0], COUNT_MAX[19:0] | in | pass limits, inclusive |
+| COUNT[19:0], DONE, PASS | out | result |
+
+## Operating conditions
+
+| parameter | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD, VDDD | 1.08 | 1.2 | 1.32 | V |
+| temperature | -40 | 27 | 85 | C |
+| IBIAS | | 20 | | uA |
+| VTUNE | 0.2 | | 1.0 | V |
+| LO load, each side | | 80 | | fF |
+| REF_CLK | | 50 or 100 | 100 | MHz |
+
+## Electrical characteristics
+
+The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C), slow_hot (ss,
+1.08 V, 85 C) and fast (ff, 1.32 V, 85 C), with the resistors and capacitors
+at their worst case at the slow corners and best case at fast. Mismatch is
+8 fixed-seed samples at tt. Minimum and maximum are over the corners that
+the row was run at, and typical is tt.
+
+The source column says what was simulated. "Extracted" means the drawn core
+from our own extraction of its layout (capacitance only), with the coil as
+its lumped model and the other blocks as schematics with estimated wire
+loads. "Model" is the Verilog-A phase-domain model with its parameters from
+block runs at the same corner. "RTL" and "routed" are the counter's
+SystemVerilog and its routed netlist.
+
+The figures come from these runs, all on 2026-12-25:
+
+| run | what was run |
+|---|---|
+| A | `.ci/run` on a clean clone of commit ef9786e. `signoff run signoff/kultank.toml` ended SIGNOFF OPEN with only the then unbuilt model, logic and flow rows failing, and `signoff run signoff/core.toml` ended SIGNOFF PASS. No circuit has changed since. |
+| B | `signoff sim signoff/kultank.toml lockrange --corner tt` on commit 376da62 |
+| C | `signoff sim signoff/kultank.toml counter` and `flow` on commit 8882f17 |
+| D | `make model-lockrange` on commit 376da62, a record of the model outside CI |
+
+### Oscillator
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| carrier | code 32, VTUNE 0.6 V | 5.171 (slow_hot) | 5.231 | 5.273 (fast) | GHz | extracted, A (whole) |
+| band of all codes | VTUNE 0.2 to 1.0 V | 4.765 (slow_hot) | 4.865 to 5.651 | 5.651 (tt) | GHz | extracted, A (coverage) |
+| gap in 5.10 to 5.40 GHz | every code and VTUNE | | 0 | 0 | MHz | extracted, A (corners and mismatch) |
+| overlap of neighbouring codes | share of the wider range | 61.83 (slow_hot, codes 15-16) | 67.25 | 72.00 (fast) | % | extracted, A |
+| overlap of neighbouring codes, mismatch | 8 samples at tt | 65.02 (sample 3, codes 31-32) | | 68.08 | % | extracted, A |
+| tuning of code 32 | VTUNE 0.2 to 1.0 V | 35.2 (slow_hot) | 37.1 | 38.7 (fast) | MHz | extracted, A (coverage) |
+| start-up to 90% of final swing | 1 ns supply ramp | | | 13.872 (slow) | ns | extracted, A (startup) |
+| swing after a TRIM step 7 to 8 | least envelope, share of the level before | 92.9 (slow) | | | % | extracted, A (startup) |
+| phase noise at 1 MHz, estimate | Leeson from tank Q and .noise | | -109.6 | | dBc/Hz | extracted, A (phasenoise) |
+
+The tank swings about 1.8 Vpp differential at slow. The phase noise is an
+estimate by Leeson's formula, since ngspice has no periodic noise analysis and
+its devices are silent in transient.
+
+### LO output
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| LO swing, differential | 80 fF a side, codes 0 and 63 at the control's ends | 520.4 (slow_hot) | 657.4 | 680.5 (fast) | mVpp | extracted, A (buffer) |
+| LO swing, whole circuit | test path on, code 32, 0.6 V | 561.3 (slow_hot) | 662.4 | 682.4 (fast) | mVpp | extracted, A (whole) |
+| carrier shift when TEST_EN toggles | codes 0 and 63 | | 0.110 | 0.291 (slow_hot) | MHz | extracted, A (buffer) |
+
+### Pulling
+
+The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
+20 MHz above each VCO's own free-running carrier.
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| spur rejection, clover against loop | tone 20 MHz above the carrier | 39.80 | | | dB | extracted, A (pulling) |
+| spur, clover | | | -48.36 | | dBc | extracted, A (pulling) |
+| spur, single loop | | | -8.56 | | dBc | extracted, A (pulling) |
+| beat, single loop | loop pulled, not locked | 15.383 | | | MHz | extracted, A (pulling) |
+| lock range, single loop | two tones, 20 MHz above and below | | 11.26 | | MHz | extracted, B (lockrange) |
+| lock range, single loop | the same two tones | | 10.82 | | MHz | model, B (lockrange) |
+| model against transistors | lock range | | | 3.91 | % | B (lockrange) |
+
+### Power
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| total | test path on, tt | | 8.659 | | mW | extracted, A (power) |
+| VDD | core, buffer, pre-amp, divider, bias | | 7.345 | | mW | extracted, A (power) |
+| VDDD, converter | | | 0.245 | | mW | schematic, A (power) |
+| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.070 | | mW | A (power) |
+
+### Test mode
+
+| parameter | conditions | min | typ | max | unit | source, run |
+|---|---|---|---|---|---|---|
+| count against the carrier | whole circuit, REF_CLK 100 MHz, WINDOW 10 | | 0.388 | 0.388 (tt) | counts | extracted, A (whole) |
+| count against the carrier | logic bench | | | 0.9 | counts | RTL, C |
+| logic bench failures | | | | 0 of 41 cases | | RTL, C |
+| unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, C |
+| dead core | tank shorted, after a full START | | COUNT 0, PASS 0 | | | extracted, A (deadcore) |
+| worst slack | slow Liberty, 5% derate | 0.1048 | | | ns | routed, C |
+| worst slack | fast Liberty, 5% derate | 0.1103 | | | ns | routed, C |
+| route violations | | | | 0 | | routed, C |
+
+## Model
+
+model/vco_phase.va is a phase-domain model of the VCO in Verilog-A. Its
+free-running frequency is 1 / (2 pi sqrt(L C)), where C is a fixed part,
+the bank's six bit steps and the varactor as a quadratic in VTUNE about
+0.6 V. The aggressor coil is a port of the model, and the current it injects
+across the tank is (M / L) I_agg. The phase obeys Adler's equation, so the
+model pulls by (f0 / 2Q) (I_inj / I_osc) sin of the phase difference, with
+I_osc = A / Rp. The lockrange bench sets every parameter from block runs at
+the same corner: a transient of the core with the clover at code 32 and
+VTUNE 0.6, 0.2 and 1.0 V gives the tuning and the amplitude A, an .ac of
+the passive tank at codes 0, 1, 2, 4, 8, 16 and 32 gives the bit steps, C
+and Q, and an .ac of each coil gives L and its mutual inductance M to the
+aggressor.
+
+| parameter at tt (run B) | value |
+|---|---|
+| L | 2.998 nH |
+| C_fixed | 266.3 fF |
+| bit steps 0 to 5 | 1.418, 2.831, 5.656, 11.30, 22.62, 45.23 fF |
+| varactor about 0.6 V | -5.61 fF/V, -1.76 fF/V^2 |
+| Q, Rp | 7.00, 687 ohm |
+| A (peak, differential), I_osc | 0.912 V, 1.33 mA |
+| M to the aggressor, single loop and clover | 69.3 pH, 0.87 pH |
+
+The model's lock range is compared with the transistors' on the single
+loop, where the lock range is large enough to read. Two transistor runs
+drive the loop VCO with a tone 20 MHz above and 20 MHz below its carrier,
+and the two beats give both the carrier and the lock range, so a carrier
+that creeps between runs does not enter the comparison. At tt the beats are
+15.72 and -17.32 MHz, the solved carrier 5.1982 GHz, and the lock range
+11.26 MHz on transistors against 10.82 MHz from the model, 3.91% apart
+(run B; the limit is 20%).
+
+The model's own tuning over all 64 codes (runs B and D, and `make
+model-tuning` on commit 376da62 for the other corners) covers 5.10 to
+5.40 GHz without a gap at every corner:
+
+| corner | codes reach | least overlap |
+|---|---|---|
+| tt | 4.862 to 5.659 GHz | 68.12% (codes 0-1) |
+| slow | 4.780 to 5.643 GHz | 64.04% (codes 0-1) |
+| slow_hot | 4.779 to 5.638 GHz | 63.38% (codes 0-1) |
+| fast | 4.935 to 5.656 GHz | 72.34% (codes 0-1) |
+
+The model builds every code from the six bit steps of the passive tank, so
+its carries are exactly binary in capacitance. Its least overlap falls at
+codes 0-1, while the transistors' falls at the carries 15-16 or 31-32, where
+the drawn bank departs from binary.
+
+## Curves
+
+![tuning](tuning.png)
+
+Each code's range over VTUNE at the four corners (run A, coverage bench).
+The codes that the bench does not read come from its fit of the bits. The
+full sweep of all 64 codes, a record outside CI, agrees within 1 MHz.
+
+![startup](startup.png)
+
+The tank's envelope at slow from a supply ramp of 1 ns (run A, startup
+bench). The dip at 80 ns is the TRIM step from 7 to 8.
+
+![pulling](pulling.png)
+
+The LO spectra of the clover and the single loop, each with the aggressor
+tone 20 MHz above its own carrier (run A, pulling bench, 400 ns record, so
+the bins are 2.5 MHz apart).
+
+![lockrange](lockrange.png)
+
+The single loop's lock range against the aggressor's source level, from the
+model with its tt parameters (run D), and the transistors' at the benches'
+0.1 V (run B). Adler's lock range is linear in the injected current, so the
+model gives a straight line by construction, and only the point at 0.1 V is
+compared with the transistors.
+
+![layout](vco_core.png)
+
+The drawn core, TANKP on the left and TANKN on the right, coil ports at the
+top edge. From the top: the pairs, the fixed capacitors and the varactor,
+the 8 x 8 bank, and the header.
+
+## Test mode
+
+The counter counts rising edges of clk_div, the carrier divided by 8, while
+a gate WINDOW periods of REF_CLK long is open. A tester powers the test path
+with TEST_EN, holds RST_N low for a few REF_CLK periods and releases it, sets
+WINDOW, COUNT_MIN and COUNT_MAX, and raises START. About WINDOW + 9 REF_CLK
+periods later DONE rises, with COUNT and PASS valid until the next START.
+PASS needs the count to lie within the limits, the gate to have reached the
+divider and come back, and the count not to have saturated. A dead
+oscillator returns COUNT = 0 and PASS = 0, also after a good count.
+
+One count is 8 f_REF / WINDOW of carrier. For example, with REF_CLK at
+50 MHz and WINDOW = 4095 the gate lasts 81.9 us and one count is 97.7 kHz.
+The band's edges then read:
+
+| carrier | COUNT |
+|---|---|
+| 5.15 GHz | 52723.1 |
+| 5.25 GHz | 53746.9 |
+| 5.35 GHz | 54770.6 |
+
+so COUNT_MIN = 52724 and COUNT_MAX = 54770 pass exactly the carriers from
+5.15 to 5.35 GHz within one count. A count may read one below or above its
+exact value, since the gate's phase against clk_div is random, so a tester
+that must not pass a carrier one count outside sets its limits one count
+inside. At REF_CLK = 100 MHz and the same window a count is 195 kHz.
+
+To trim, a tester steps TRIM and BANK and reads each count. A code's range
+over VTUNE is about 37 MHz at tt, about 380 counts at the window above.
+
+## Open items
+
+Every row of the specification is met in the runs above. These items of
+the plan's budgets and of the drawing stay open, each with its best figure.
+None changes a row of the specification.
+
+| item | plan | best figure |
+|---|---|---|
+| pair start-up gain, code 0, slow_hot | 2.5 | 2.36 on the extracted core; the startup row holds at 13.872 ns |
+| bank unit loss | 1 uS | 1.7 uS on at tt, 3.1 uS for an off unit's pull |
+| bias current | 0.2 mA | about 0.4 mA |
+| pre-amp current | 0.3 mA | 0.347 mA at tt |
+| extracted carry steps against the mean step | within 0.5% | 0.9930 (7 to 8) and 1.0065 (15 to 16) |
+| tank wiring, differential | 20 fF | 50.9 fF, taken off the fixed capacitor; sides differ by 5.7 fF |
+| bank dummy ring | a ring of dummy units | none, and the 64th site is empty |
+| tank lines | no loop | the two TopMetal lines form an open loop down the bank whose coupling to the amplifier is not modelled |
+| LO detector at slow_hot and at two crossings | clk_div either the LO / 8 or static | 2 stray steps at slow_hot, 3 at ss with fast passives; no release below 435 mVpp at ff with slow passives |
+| CI time | 30 minutes | 51 minutes on 8 cores (run A) |
+
+The LO detector items matter only to the test mode. A dead core leaves
+clk_div static and a running core divides at every corner and crossing run.
+The misses lie at LO swings from 155 to 435 mVpp, below the 511 mVpp of any
+running core, where clk_div can be neither static nor the LO / 8.
