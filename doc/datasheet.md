@@ -105,6 +105,14 @@ The tank swings about 1.8 Vpp differential at slow. The phase noise is an
 estimate by Leeson's formula, since ngspice has no periodic noise analysis and
 its devices are silent in transient.
 
+The carriers are read from transients at a 2 ps step (3 ps in the whole
+circuit). A scratch coverage run at tt with a 3 ps step read every code 7 to
+10 MHz below the 2 ps run, so the figures above may sit a few MHz below the
+converged carrier. The band's margin to 5.10 and 5.40 GHz is over 250 MHz.
+The pulling and lockrange benches integrate at 10 ps by the trapezoidal rule
+to afford their long runs, and read their carriers about 35 MHz lower. Each
+places its tones from its own carrier, so the 20 MHz offsets hold.
+
 ### LO output
 
 | parameter | conditions | min | typ | max | unit | source, run |
@@ -135,13 +143,13 @@ The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
 | total | test path on, tt | | 8.659 | | mW | extracted, A (power) |
 | VDD | core, buffer, pre-amp, divider, bias | | 7.345 | | mW | extracted, A (power) |
 | VDDD, converter | | | 0.245 | | mW | schematic, A (power) |
-| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.070 | | mW | A (power) |
+| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.070 | | mW | gate netlist, A (power) |
 
 ### Test mode
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| count against the carrier | whole circuit, REF_CLK 100 MHz, WINDOW 10 | | 0.388 | 0.388 (tt) | counts | extracted, A (whole) |
+| count against the carrier | whole circuit, REF_CLK 100 MHz, WINDOW 10 | 0.092 (fast) | 0.388 | 0.388 (tt) | counts | extracted, A (whole) |
 | count against the carrier | logic bench | | | 0.9 | counts | RTL, C |
 | logic bench failures | | | | 0 of 41 cases | | RTL, C |
 | unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, C |
@@ -254,11 +262,11 @@ The band's edges then read:
 | 5.25 GHz | 53746.9 |
 | 5.35 GHz | 54770.6 |
 
-so COUNT_MIN = 52724 and COUNT_MAX = 54770 pass exactly the carriers from
-5.15 to 5.35 GHz within one count. A count may read one below or above its
-exact value, since the gate's phase against clk_div is random, so a tester
-that must not pass a carrier one count outside sets its limits one count
-inside. At REF_CLK = 100 MHz and the same window a count is 195 kHz.
+A count reads its exact value rounded up or down, since the gate's phase
+against clk_div is random. COUNT_MIN = 52723 and COUNT_MAX = 54771 therefore
+pass every carrier from 5.15 to 5.35 GHz and fail every carrier more than
+one count outside. The counter bench runs this case with carriers 1.5 counts
+inside and outside each edge (run C). At REF_CLK = 100 MHz and the same window a count is 195 kHz.
 
 To trim, a tester steps TRIM and BANK and reads each count. A code's range
 over VTUNE is about 37 MHz at tt, about 380 counts at the window above.
