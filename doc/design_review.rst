@@ -248,8 +248,11 @@ nothing, and its estimates are its own.
        carrier creep gives +20.6%.
      - major
      - Two tones, above and below the carrier, solved together.
-     - The lock-range bench, which is not built yet and is listed as
-       pending.
+     - The lockrange bench (signoff sim at tt on commit 376da62): beats
+       15.72 and -17.32 MHz, solved carrier 5.1982 GHz against 5.1975 GHz
+       from the free run, lock range 11.26 MHz on transistors and 10.82 MHz
+       from the model, error 3.91%. The upper tone alone would give
+       12.37 MHz, +9.8%.
    * - 20
      - Magic writes every finger as a device, so the extracted core could
        cost twice the schematic in every bench.
@@ -265,7 +268,11 @@ nothing, and its estimates are its own.
      - major
      - The lock-range bench also prints the model's gap and overlap over all
        64 codes, held to the coverage limits; the model fault aims there.
-     - Not built yet; listed as pending with the model.
+     - Rows model_coverage_gap and model_code_overlap (0 MHz and 68.12% at
+       tt, commit 376da62). The planted fault clover_lobe_unit.patch (one
+       lobe typed 0.76875p) takes L to 2.230 nH and code 32 to 6.068 GHz,
+       and model_coverage_gap misses by 300 MHz (signoff sim on a patched
+       copy).
    * - D1
      - The bank has no ring of dummy capacitors and its 64th site is empty,
        so edge etch and density errors fall on the edge units; a systematic

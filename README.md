@@ -26,67 +26,62 @@ band and trim.
 ```
 
 Every analog block is transistors, and the oscillator core (pairs, header,
-varactor, fixed capacitors and bank) is drawn and extracted. The Verilog-A
-model, the logic bench around it and the counter's OpenROAD flow are not built
-yet. What is not met or not built stands in `signoff/pending`.
+varactor, fixed capacitors and bank) is drawn and extracted. A Verilog-A
+phase-domain model takes its parameters from block runs and is compared
+with the transistors on the lock range. The counter has a self-checking
+bench around an oscillator model, a reset test in Icarus and a run through
+the kit's stock OpenROAD flow. doc/datasheet.md gives every figure with its
+minimum, typical and maximum over the corners. What is not met stands in
+`signoff/pending`.
 
 ## Results
 
-Every figure below is from one `.ci/run` on a clean clone of main at commit
-9b541d1 (2026-12-25, 51 minutes on 8 cores), whose `signoff run
-signoff/kultank.toml` ended SIGNOFF OPEN with only the pending rows failing
-and whose `signoff run signoff/core.toml` ended SIGNOFF PASS. Every bench
-holds the extracted core (our own netlist from the drawn layout, below) and
-the other blocks as schematics with estimated wire loads and the lumped coil
-models. None is from a model yet. The worst corner is the one the row is
-judged at.
+The figures below follow the datasheet, which names the run of each. The
+analog figures are from `.ci/run` on a clean clone of commit ef9786e
+(2026-12-25), whose `signoff run signoff/kultank.toml` ended SIGNOFF OPEN
+with only the then unbuilt model, logic and flow rows failing and whose
+`signoff run signoff/core.toml` ended SIGNOFF PASS; no circuit has changed
+since. The lock range is from `signoff sim signoff/kultank.toml lockrange
+--corner tt` on commit 376da62, and the logic and flow figures from
+`signoff sim` of the counter and flow benches on commit 8882f17. Every bench
+that holds the core simulates our own extraction of the drawn core, with the
+other blocks as schematics with estimated wire loads and the lumped coil
+models.
 
-| row | limit | figure | worst at | status |
-|---|---|---|---|---|
-| band_nominal, code 32, 0.6 V | 5.15 to 5.35 GHz | 5.231 GHz | tt | met |
-| coverage_gap | 0 MHz | 0 MHz | all four corners | met |
-| coverage_gap_mismatch | 0 MHz | 0 MHz | all 8 samples at tt | met |
-| code_overlap | at least 30% | 61.83% (codes 15-16) | slow_hot | met |
-| code_overlap_mismatch | at least 30% | 65.02% (codes 31-32) | sample 3 | met |
-| startup, t90 | at most 40 ns | 13.872 ns | slow | met |
-| startup_core, t90 (core configuration) | at most 40 ns | 13.872 ns | slow | met |
-| buffer_swing, 80 fF a side | at least 400 mVpp | 520.4 mVpp | slow_hot | met |
-| lo_swing_whole | at least 400 mVpp | 561.3 mVpp | slow_hot | met |
-| spur_rejection | at least 20 dB | 39.80 dB | tt | met |
-| single_loop_unlocked, beat | at least 1 MHz | 15.383 MHz | tt | met |
-| power | at most 16 mW | 8.659 mW | tt | met |
-| count_whole | at most 1 count | 0.388 counts | tt | met |
-| phase_noise at 1 MHz (stretch) | at most -105 dBc/Hz | -109.6 dBc/Hz | tt | met |
-| dead_core_count, dead_core_pass (project's rows) | 0 | COUNT 0, PASS 0 | tt | met |
-| DRC, LVS, extraction of vco_core | no errors, a match | 0 errors, match | | met |
-| count_logic, logic_failures, logic_reset | | not built | | pending |
-| lock_range_model | at most 20% | not built | | pending |
-| route_violations, slack_slow, slack_fast | | not built | | pending |
-
-Figures by corner from the same run:
-
-| corner | code 32 at 0.2 / 1.0 V | band of all codes | least overlap | buffer swing | whole-run COUNT (expected) |
+| row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| tt | 5.1926 / 5.2297 GHz | 4.865 to 5.651 GHz | 67.25% | 657.4 mVpp | 65 (65.39) |
-| slow | 5.1348 / 5.1709 GHz | 4.781 to 5.637 GHz | 63.44% | 615.0 mVpp | 65 (64.68) |
-| slow_hot | 5.1321 / 5.1673 GHz | 4.765 to 5.647 GHz | 61.83% | 520.4 mVpp | 65 (64.64) |
-| fast | 5.2353 / 5.2740 GHz | 4.938 to 5.648 GHz | 72.00% | 680.5 mVpp | 66 (65.91) |
+| band_nominal, code 32, 0.6 V | 5.15 to 5.35 GHz | 5.231 GHz | tt | extracted | met |
+| coverage_gap | 0 MHz | 0 MHz | all four corners | extracted | met |
+| coverage_gap_mismatch | 0 MHz | 0 MHz | all 8 samples at tt | extracted | met |
+| code_overlap | at least 30% | 61.83% (codes 15-16) | slow_hot | extracted | met |
+| code_overlap_mismatch | at least 30% | 65.02% (codes 31-32) | sample 3 | extracted | met |
+| startup, t90 | at most 40 ns | 13.872 ns | slow | extracted | met |
+| startup_core, t90 (core configuration) | at most 40 ns | 13.872 ns | slow | extracted | met |
+| buffer_swing, 80 fF a side | at least 400 mVpp | 520.4 mVpp | slow_hot | extracted | met |
+| lo_swing_whole | at least 400 mVpp | 561.3 mVpp | slow_hot | extracted | met |
+| spur_rejection | at least 20 dB | 39.80 dB | tt | extracted | met |
+| single_loop_unlocked, beat | at least 1 MHz | 15.383 MHz | tt | extracted | met |
+| power | at most 16 mW | 8.659 mW | tt | extracted | met |
+| count_whole | at most 1 count | 0.388 counts | tt | extracted | met |
+| lock_range_model | at most 20% | 3.91% (11.26 MHz transistors, 10.82 MHz model) | tt | model and extracted | met |
+| model_coverage_gap, model_code_overlap (project's rows) | 0 MHz, at least 30% | 0 MHz, 68.12% | tt | model | met |
+| count_logic | at most 1 count | 0.9 counts | | RTL | met |
+| logic_failures | 0 | 0 of 41 cases | | RTL | met |
+| logic_reset | 0 | 0 unknown outputs | | RTL | met |
+| route_violations | 0 | 0 | | routed | met |
+| slack_slow, slack_fast | at least 0 ns | 0.1048 ns, 0.1103 ns | slow | routed | met |
+| phase_noise at 1 MHz (stretch) | at most -105 dBc/Hz | -109.6 dBc/Hz | tt | extracted, estimate | met |
+| dead_core_count, dead_core_pass (project's rows) | 0 | COUNT 0, PASS 0 | tt | extracted | met |
+| DRC, LVS, extraction of vco_core | no errors, a match | 0 errors, match | | layout | met |
 
 ![tuning](doc/tuning.png)
 
-The plot shows each code's range over the control at the four corners,
-from the same run's coverage benches (generated by records/plot_tuning.py).
-Codes that the coverage bench does not measure come from its fit of the
-bits; the full sweep below measures all of them. Power at tt splits into
-7.345 mW on VDD (core, buffer, pre-amp, divider, bias), 0.245 mW on VDDD for
-the converter, and 1.070 mW for the counter's 568 synthesised cells as
-transistors, clocked at the carrier / 8. In the pulling run the clover's
-spur is -48.36 dBc and the single loop's -8.56 dBc, each tone 20 MHz above
-its VCO's own carrier (5.1959 and 5.1974 GHz); by Adler the loop's lock
-range is 12.8 MHz. The buffer bench moves the carrier by at most 0.291 MHz
-when TEST_EN turns the divider on (slow_hot). The startup bench's TRIM step
-from 7 to 8 leaves the envelope at no less than 92.9% of its level before
-the step.
+Each code's range over the control at the four corners, from the coverage
+benches of the same run. The datasheet has the start-up envelope, the
+pulling spectra of clover and loop and the lock range against the
+aggressor's level. `make plots RUN=build/signoff/kultank/spec` regenerates
+them (records/plot_datasheet.py) after a sign-off run and `make
+model-lockrange`, with `pip install -e ".[plot]"`.
 
 ## Drawn core
 
@@ -122,7 +117,8 @@ it is not a model of the band.
 ## Records
 
 These make targets run outside CI and leave their logs in build/records. The
-design notes give every figure. The last runs were on the extracted core of
+design notes give every figure. The model targets ran on commit 376da62 and
+say in their output that their figures come from the model. The last runs were on the extracted core of
 this layout. The coverage mismatch, full-sweep, late-read and crossing runs
 were taken before the coverage bench's read moved from 2.5 to 3.5 ns after a
 code step, and the crossings' start-up, coverage and buffer runs before the
@@ -137,6 +133,9 @@ last detector change, which does not touch the LO load.
 | `make detector` | LO swing stepped through 150 to 450 mVpp and back, at tt, slow, slow_hot and fast, on the schematic blocks from the buffer on (the bench has no core) | no stray step at tt, slow and fast; 2 at slow_hot, at the release and hold (pending) |
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.08 V, and the passives opposite the transistors | core rows hold at every crossing (least overlap 64.16%, least swing 511.4 mVpp, slowest t90 13.61 ns); the detector misses at slow_fast_rc and fast_slow_rc (pending) |
 | `make budget` | area, tank wiring and carry steps from the extraction | the table above |
+| `make model-tuning` | the model's 64 codes over VTUNE at each corner, its parameters from block runs there | gap 0 MHz at every corner, least overlap 63.38% (slow_hot, codes 0-1) |
+| `make model-lockrange` | the model's lock range of the single loop against the aggressor's level, tt | 2.71 to 43.29 MHz from 25 to 400 mV, 108 MHz/V |
+| `make flow` | the counter's flow and timing, as the flow bench, in build/flow | as the flow rows |
 
 ## Ports
 
@@ -166,12 +165,14 @@ resolves 98 kHz.
 | cells/ | one SPICE subcircuit a block; `vco_bank.spice` is typed out by `gen_bank.py` |
 | layout/ | the core's klayout.db scripts, our own extraction netlist, the kit-rule measures and the budget print |
 | rtl/ | the test-mode counter |
-| benches/ | ngspice decks, their Python post-processing, and the power command bench |
-| measure/ | frequency, envelope, spur and coverage measurements, with tests in tests/ |
+| model/ | the phase-domain Verilog-A model |
+| flow/ | the counter's OpenROAD flow settings, constraints and timing script |
+| benches/ | ngspice decks, their Python post-processing, the command benches (power, lockrange, counter) and the counter's SystemVerilog testbench |
+| measure/ | frequency, envelope, spur, beat, tank and coverage measurements, with tests in tests/ |
 | signoff/ | the locked limits (`kultank.limits.toml` and `core.limits.toml`, a copy of the lock), the two configurations and the pending list |
 | records/ | the configuration of the runs outside CI, with the crossing corners, and the scripts that compare and plot them |
-| tests/ | Python tests, the counter's Icarus bench, and in tests/cases the planted faults |
-| doc/ | design notes, the design review table and the generated plots |
+| tests/ | Python tests, and in tests/cases their inputs and the planted faults |
+| doc/ | datasheet, design notes, the design review table and the generated plots |
 
 ## Sign-off
 
@@ -185,9 +186,14 @@ DRC, LVS, the extraction and the startup_core row on the extracted core, and
 a planted layout fault (tests/cases/faults/ring_on_vdd.patch, the ring of
 substrate ties stacked to the VDD straps) that LVS must catch.
 signoff/kultank.toml runs every row of the specification with the extracted
-core and the other blocks as schematics, and a planted circuit fault (vbp_diode_area.patch, a VBP diode
-that slows the start) that the startup row must catch. `make signoff` runs
-both side by side.
+core and the other blocks as schematics, the model, the counter's bench and
+its flow, and three planted faults: a circuit fault that the startup row
+must catch (vbp_diode_area.patch, a VBP diode that slows the start), a
+circuit fault that the model's coverage row must catch
+(clover_lobe_unit.patch, one clover lobe typed in pH), and a logic fault
+that the counter bench must catch (pass_ignores_saturation.patch, PASS
+judged without the saturation flag). `make signoff` runs both
+configurations side by side.
 
 signoff/pending also holds rows of our own for the plan's budgets that the
 design misses (start-up gain, bank unit loss, bias and pre-amp current,
@@ -198,16 +204,18 @@ do not change the verdict.
 ## Use
 
 Two commands do the set-up and the work on a fresh machine with the tools
-above on PATH (ngspice 45, Icarus Verilog, Yosys, Magic, Netgen, KLayout,
-signoff and the IHP kit under PDK_ROOT):
+above on PATH (ngspice 45, OpenVAF, Icarus Verilog, Yosys, OpenROAD with the
+flow scripts in FLOW_HOME, Magic, Netgen, KLayout, signoff and the IHP kit
+under PDK_ROOT):
 
 ```
 make whole    # draws and extracts the core, then runs the whole circuit at tt from a supply ramp
-make test     # Python tests, the counter's Icarus run, kit rules, extraction, then signoff run on each configuration
+make test     # Python tests, kit rules, extraction, then signoff run on each configuration
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs make, rsync and
 git and the Python package with its test extra). The last full run took 51
-minutes on 8 cores (budgets in the design notes). The records run with
-`make records`, and the tuning plot with `pip install -e ".[plot]"` and
-`make plot-tuning` after a sign-off run.
+minutes on 8 cores before the model, logic and flow benches were added
+(budgets in the design notes). The records run with `make records`, and
+the datasheet's plots with `pip install -e ".[plot]"` and `make plots` after
+a sign-off run and `make model-lockrange`.
