@@ -6,7 +6,8 @@ ngspice decks, or the project's benches on a scratch copy of the project, run
 through `signoff sim`. The sections up to "Budgets of the first cut" are from
 the first cut, whose figures are all from the schematic. From "Corners and
 the review's repairs" on, each figure says whether it is from the schematic
-or from the extracted core; none is from a model.
+or from the extracted core, and the section on the model says which of its
+figures come from the model.
 
 ## Core and tank
 
@@ -683,3 +684,101 @@ from the platform's one nominal extraction rule file, so the wires are
 nominal at both corners under the 5% derate. A scratch extraction with the
 wire RC scaled by 1.11 at slow and 0.89 at fast, not committed, gave 0.098 ns
 at slow and 0.111 ns at fast.
+
+## Phase-domain model
+
+model/vco_phase.va carries the phase as a unit phasor (x, y) rather than
+as an angle, which grows by 2 pi every 190 ps and would leave the
+simulator's relative tolerances looser than the beat. Its rate is
+2 pi (f0 - (f0 / Q) (I_inj / I_osc) y), whose average over a carrier period
+is Adler's equation. benches/phase_model.py holds the block runs and the
+model runs, and both the lockrange bench and the model records call it. The
+tuning comes from the core with the clover (code 32 at 0.6, 0.2 and 1.0 V,
+which also gives the amplitude and the core current), the bit steps and Q
+from an .ac of the passive clover tank, and L and M from an .ac of each coil
+at 100 MHz. The lock range uses the loop's M, the tank's figures being the
+same for both coils by design. The model's coverage is one transient of 128
+model instances (64 codes at both ends of VTUNE) at a 1 ps step.
+
+`signoff sim signoff/kultank.toml lockrange --corner tt` on commit 376da62
+read the free-running loop at 5.197541 GHz, beats of 15.7242 and -17.3201 MHz
+with the tone 20 MHz above and below, a solved carrier of 5.198201 GHz, and a
+lock range of 11.261 MHz on transistors against 10.821 MHz from the model
+(error 3.911%). The model's coverage at tt: gap 0 MHz, least overlap 68.12%
+(codes 0-1). The bench took 8.4 CPU minutes and 3 min 43 s on three
+processes; the two tone runs are 200 ns each, read from 25 ns, two whole beat
+periods.
+
+Four failures were met.
+
+**The model's phasor collapsed at the start of every transient.** OpenVAF
+keeps idt's initial value in the operating point only and restarts the
+integral from zero in the transient, so the phasor started near 1e-18 and
+took about 40 ns to regrow, with the injection too weak until then. The
+first model runs gave unequal beats (17.59 and -16.87 MHz) and a lock range
+that moved with the step (10.32, 10.16 and 10.05 MHz at 2, 1 and 0.5 ps), and
+with a fast phasor restoring rate there was no pulling at all. The start at
+phi = 0 is now added outside the integral (1 + idt(..., 0)), and the lock
+range reads 10.80, 10.82 and 10.83 MHz at those steps, whatever the
+restoring rate.
+
+**The tune run refused VTUNE.** The varactor's wells carry the tank's second
+harmonic onto VTUNE as about 20 mV, so the read now checks VTUNE's mean over
+the window, not every sample.
+
+**I_osc from the core current put the model 20% low.** The current-limited
+estimate, 4 / pi times the 1.25 mA core current, gives 1.59 mA and a model
+lock range of about 9.0 MHz. The tank's current at the measured amplitude,
+A / Rp = 0.912 V / 687 ohm = 1.33 mA, is used, since the measured swing sits
+below the 1.09 V that the current-limited estimate predicts.
+
+**One tone gave the wrong lock range.** The upper tone alone gives 12.37 MHz
+(+9.8%), because the free run read the carrier 0.66 MHz below the carrier
+solved from both beats. The two-tone solve removes this.
+
+The planted model fault (clover_lobe_unit.patch) types lobe 3 of the clover
+as 0.76875p. On a patched copy, `signoff sim ... lockrange` read L at
+2.230 nH and code 32 at 6.068 GHz, and model_coverage_gap missed by 300 MHz
+while model_code_overlap held at 69.58%. lock_range_model missed too
+(42.91%), since the model's amplitude and carrier come from the faulted
+clover while the transistors' lock range is the unfaulted loop's.
+
+The records (`make model-tuning` and `make model-lockrange` on commit
+376da62) are from the model:
+
+| corner | Q | A | codes reach | least overlap |
+|---|---|---|---|---|
+| tt | 7.00 | 0.912 V | 4.862 to 5.659 GHz | 68.12% (codes 0-1) |
+| slow | 8.75 | 0.914 V | 4.780 to 5.643 GHz | 64.04% (codes 0-1) |
+| slow_hot | 5.80 | 0.690 V | 4.779 to 5.638 GHz | 63.38% (codes 0-1) |
+| fast | 5.95 | 0.903 V | 4.935 to 5.656 GHz | 72.34% (codes 0-1) |
+
+The band's edges lie within 15 MHz of the coverage bench's at each corner.
+The lock range against the aggressor's source level is 2.705, 5.410, 10.82,
+21.64 and 43.29 MHz at 25, 50, 100, 200 and 400 mV, 108.2 MHz/V throughout.
+The model is linear by construction, so this record cannot show where the
+transistors leave Adler's law.
+
+## CI time
+
+The clean-clone CI of commit ef9786e took 50 minutes, about 292 run-minutes
+in signoff/kultank.toml and 10 in signoff/core.toml before the model, logic
+and flow benches were added. The new benches add about 8.4 (lockrange),
+2 (flow) and 0.5 (counter) CPU minutes, and their faults rerun lockrange and
+counter. signoff starts the planted faults after every row's run, so the
+startup fault (7.8 minutes at slow) ends the run alone.
+
+Two cuts of the coverage bench's cost (138 run-minutes, 12 runs) were tried
+on scratch copies at tt, each against the bench as it is (600 s of CPU):
+
+| change | CPU | effect on the figures |
+|---|---|---|
+| reltol 1e-3 in place of 1e-4 | 595 s | none; the 2 ps step bounds the run |
+| 3 ps step in place of 2 ps | 413 s | every code read 7.2 to 10.3 MHz lower |
+
+The step is what costs, and a longer one moves every carrier by several
+MHz, so neither was taken. The plan's 30 minutes would need about 240
+run-minutes in all. The coverage rows alone (four corners and eight locked
+mismatch samples) take 138, and every bench that holds the core pays about
+22 us per MOS per timepoint at a 2 to 3 ps step, so CI stays near 50
+minutes, and plan-ci-time stays listed.
