@@ -60,14 +60,7 @@ def main():
     for control, value in zip(pm.VTUNE_ENDS, carriers[pm.CODE]):
         print(f"{TAG}: model code {pm.CODE} at {control} V: {value / 1e9:.6f} GHz, "
               f"{(value - tune['frequency'][control]) / 1e6:+.3f} MHz from the core")
-    ranges = pm.coverage_ranges(carriers)
-    widest, least, pair = pm.coverage_figures(ranges)
-    low = min(min(ends) for ends in ranges.values())
-    high = max(max(ends) for ends in ranges.values())
-    print(f"{TAG}: model codes reach {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
-          f"least overlap at codes {pair[0]}-{pair[1]}")
-    print(f"model_gap_mhz = {widest / 1e6:.3f}")
-    print(f"model_overlap_min_pct = {least:.2f}")
+    pm.print_coverage(carriers, TAG)
 
     free, model_tones, model_beats, model_f0, model_lock = pm.model_lock(model, model_env, TAG)
     print(f"model_free_ghz = {free / 1e9:.6f}")

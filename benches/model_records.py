@@ -33,13 +33,7 @@ def tuning(header, netlist, corner):
           f"in model_tuning.csv")
     for code in (0, 31, 32, 63):
         print(f"{TAG}: model code {code}: {carriers[code][0] / 1e9:.4f} to {carriers[code][-1] / 1e9:.4f} GHz")
-    widest, least, pair = pm.coverage_figures(pm.coverage_ranges(carriers))
-    low = min(min(values) for values in carriers.values())
-    high = max(max(values) for values in carriers.values())
-    print(f"{TAG}: model codes reach {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
-          f"least overlap at codes {pair[0]}-{pair[1]}")
-    print(f"model_gap_mhz = {widest / 1e6:.3f}")
-    print(f"model_overlap_min_pct = {least:.2f}")
+    pm.print_coverage(carriers, TAG)
 
 
 def level(header, netlist, corner):

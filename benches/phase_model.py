@@ -13,6 +13,7 @@ ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from command import SimulationError, environment, finish, start  # noqa: E402,F401
 from coverage_post import BAND, DRIFT_LIMIT, GROWTH_LIMIT, LEAD  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.beat import beat, two_tone  # noqa: E402
@@ -50,43 +51,6 @@ MODEL_FREE_STOP = 4.2e-9
 MODEL_FREE_FROM = 0.2e-9
 MODEL_TONE_STOP = 420e-9
 MODEL_TONE_FROM = 20e-9
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
-
-
-# ngspice runs
-
-def start(deck, text, env=None):
-    with open(deck, "w") as handle:
-        handle.write(text)
-    log = deck.replace(".sp", ".log")
-    handle = open(log, "w")
-    process = subprocess.Popen(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
-                               env=env or os.environ.copy())
-    handle.close()
-    return process, deck, log
-
-
-def finish(job, tag):
-    """Wait for one ngspice job, print its CPU time, and return its log."""
-    process, deck, log = job
-    _, status, usage = os.wait4(process.pid, 0)
-    process.returncode = os.waitstatus_to_exitcode(status)
-    print(f"{tag}: {deck} took {usage.ru_utime + usage.ru_stime:.0f} s of CPU")
-    with open(log) as handle:
-        text = handle.read()
-    if process.returncode != 0 or re.search(r"^\s*Error|failed!|simulation\(s\) aborted", text, re.M | re.I):
-        raise SimulationError(f"{deck} failed, see {log}")
-    return text
 
 
 def logged(text, name, source):
@@ -204,24 +168,7 @@ alter @n.xcore.xpair.xmp1.nsg13_lv_pmos[mult] = 1e-6
 alter @n.xcore.xpair.xmp2.nsg13_lv_pmos[mult] = 1e-6
 foreach code {codes}
   let bits = $code
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit0 dc = level * supply
-  let bits = floor(bits / 2)
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit1 dc = level * supply
-  let bits = floor(bits / 2)
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit2 dc = level * supply
-  let bits = floor(bits / 2)
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit3 dc = level * supply
-  let bits = floor(bits / 2)
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit4 dc = level * supply
-  let bits = floor(bits / 2)
-  let level = bits - 2 * floor(bits / 2)
-  alter vbit5 dc = level * supply
-  op
+{bit_lines}  op
   ac lin 3 5.05e9 5.45e9
   let y = 1 / (v(tankp) - v(tankn))
   let g_low = real(y[0])
@@ -390,8 +337,12 @@ def read_tune(path):
 
 
 def tank_deck(header, netlist):
+    # one bit a step: its level from the lowest bit, then the rest shifted down
+    steps = [f"  let level = bits - 2 * floor(bits / 2)\n  alter vbit{bit} dc = level * supply\n"
+             for bit in range(BITS)]
+    bit_lines = "  let bits = floor(bits / 2)\n".join(steps)
     return TANK_DECK.format(header=header, netlist=netlist, surroundings=surroundings(False), supply="{vdd}",
-                            codes=" ".join(str(code) for code in AC_CODES))
+                            codes=" ".join(str(code) for code in AC_CODES), bit_lines=bit_lines)
 
 
 def read_tank(text, source="tank.log"):
@@ -559,6 +510,18 @@ def coverage_ranges(carriers):
 
 def coverage_figures(ranges):
     return gap_overlap(ranges, *BAND)
+
+
+def print_coverage(carriers, tag):
+    """The model's reach, gap and least overlap over every code, as the bench and records print them."""
+    ranges = coverage_ranges(carriers)
+    widest, least, pair = coverage_figures(ranges)
+    low = min(low for low, _ in ranges.values())
+    high = max(high for _, high in ranges.values())
+    print(f"{tag}: model codes reach {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
+          f"least overlap at codes {pair[0]}-{pair[1]}")
+    print(f"model_gap_mhz = {widest / 1e6:.3f}")
+    print(f"model_overlap_min_pct = {least:.2f}")
 
 
 MODEL_TONE_DECK = """phase model: code 32 at VTUNE 0.6 V, aggressor {amplitude} V

@@ -4,17 +4,18 @@
 import json
 import os
 import re
-import resource
 import subprocess
 import sys
 
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from measure import MeasureError
-from measure.freq import crossings, frequency
-from measure.wave import column, read_wrdata, strictly_increasing
+from command import SimulationError, environment, finish, launch  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from measure.freq import crossings, frequency  # noqa: E402
+from measure.wave import column, read_wrdata, strictly_increasing  # noqa: E402
 
 DIVIDE = 8
 REF_PERIOD = 10e-9
@@ -30,29 +31,6 @@ COUNTER_STOP = 74e-9
 DIV_START = 57e-9
 COUNTER_FROM = 63e-9
 COUNTER_TO = 73e-9
-
-
-class SimulationError(RuntimeError):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set")
-    return value
-
-
-def run_ngspice(deck, log):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT)
-    print(f"power: {deck} took {resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before:.0f} s of CPU")
-    with open(log) as handle:
-        text = handle.read()
-    if result.returncode != 0 or re.search(r"^\s*Error|failed!|simulation\(s\) aborted", text, re.M | re.I):
-        raise SimulationError(f"{deck} failed, see {log}")
-    return text
 
 
 def average(time, value, start, stop):
@@ -134,7 +112,7 @@ wrdata analog.data lo p_vdd p_vddd
 def analog(corner, header, netlist, root):
     with open("analog.sp", "w") as handle:
         handle.write(ANALOG_DECK.format(corner=corner, header=header, netlist=netlist, root=root, stop=ANALOG_STOP))
-    run_ngspice("analog.sp", "analog.log")
+    finish(launch("analog.sp"), "power")
     columns = strictly_increasing(read_wrdata("analog.data"))
     time = column(columns, "time")
     lo = column(columns, "lo")
@@ -334,7 +312,7 @@ def counter(corner, header, root, carrier):
         statics="\n".join(statics), loads="\n".join(loads), pins=" ".join(nodes), stop=f"{COUNTER_STOP:.4g}")
     with open("counter.sp", "w") as handle:
         handle.write(deck)
-    run_ngspice("counter.sp", "counter.log")
+    finish(launch("counter.sp"), "power")
 
     columns = strictly_increasing(read_wrdata("counter.data"))
     time = column(columns, "time")
