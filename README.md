@@ -31,22 +31,18 @@ phase-domain model takes its parameters from block runs and is compared
 with the transistors on the lock range. The counter has a self-checking
 bench around an oscillator model, a reset test in Icarus and a run through
 the kit's stock OpenROAD flow. doc/datasheet.md gives every figure with its
-minimum, typical and maximum over the corners. What is not met stands in
+minimum, typical and maximum over the corners. Every row of the specification is
+met. The plan's budgets and drawing items that are not met stand in
 `signoff/pending`.
 
 ## Results
 
-The figures below follow the datasheet, which names the run of each. The
-analog figures are from `.ci/run` on a clean clone of commit ef9786e
-(2026-12-25), whose `signoff run signoff/kultank.toml` ended SIGNOFF OPEN
-with only the then unbuilt model, logic and flow rows failing and whose
-`signoff run signoff/core.toml` ended SIGNOFF PASS; no circuit has changed
-since. The lock range is from `signoff sim signoff/kultank.toml lockrange
---corner tt` on commit 376da62, and the logic and flow figures from
-`signoff sim` of the counter and flow benches on commit 8882f17. Every bench
-that holds the core simulates our own extraction of the drawn core, with the
-other blocks as schematics with estimated wire loads and the lumped coil
-models.
+The figures below follow the datasheet. Each is from one `.ci/run` on a
+clean clone of commit 00cebcb (2026-12-25, 48 minutes on 8 cores), in which
+`signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both
+ended SIGNOFF PASS and every planted fault was caught. Every bench that holds
+the core simulates our own extraction of the drawn core, with the other
+blocks as schematics with estimated wire loads and the lumped coil models.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
@@ -214,8 +210,7 @@ make test     # Python tests, kit rules, extraction, then signoff run on each co
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs make, rsync and
-git and the Python package with its test extra). The last full run took 51
-minutes on 8 cores before the model, logic and flow benches were added
-(budgets in the design notes). The records run with `make records`, and
+git and the Python package with its test extra). The last full run took 48
+minutes on 8 cores against the plan's 30 (design notes, CI time). The records run with `make records`, and
 the datasheet's plots with `pip install -e ".[plot]"` and `make plots` after
 a sign-off run and `make model-lockrange`.

@@ -78,14 +78,12 @@ loads. "Model" is the Verilog-A phase-domain model with its parameters from
 block runs at the same corner. "RTL" and "routed" are the counter's
 SystemVerilog and its routed netlist.
 
-The figures come from these runs, all on 2026-12-25:
+The figures come from these runs, both on 2026-12-25:
 
 | run | what was run |
 |---|---|
-| A | `.ci/run` on a clean clone of commit ef9786e. `signoff run signoff/kultank.toml` ended SIGNOFF OPEN with only the then unbuilt model, logic and flow rows failing, and `signoff run signoff/core.toml` ended SIGNOFF PASS. No circuit has changed since. |
-| B | `signoff sim signoff/kultank.toml lockrange --corner tt` on commit 376da62 |
-| C | `signoff sim signoff/kultank.toml counter` and `flow` on commit 8882f17 |
-| D | `make model-lockrange` on commit 376da62, a record of the model outside CI |
+| A | `.ci/run` on a clean clone of commit 00cebcb, 48 minutes on 8 cores. `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, with every planted fault caught. |
+| B | `make model-lockrange` and `make model-tuning` on commit 376da62, records of the model outside CI |
 
 ### Oscillator
 
@@ -132,9 +130,9 @@ The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
 | spur, clover | | | -48.36 | | dBc | extracted, A (pulling) |
 | spur, single loop | | | -8.56 | | dBc | extracted, A (pulling) |
 | beat, single loop | loop pulled, not locked | 15.383 | | | MHz | extracted, A (pulling) |
-| lock range, single loop | two tones, 20 MHz above and below | | 11.26 | | MHz | extracted, B (lockrange) |
-| lock range, single loop | the same two tones | | 10.82 | | MHz | model, B (lockrange) |
-| model against transistors | lock range | | | 3.91 | % | B (lockrange) |
+| lock range, single loop | two tones, 20 MHz above and below | | 11.26 | | MHz | extracted, A (lockrange) |
+| lock range, single loop | the same two tones | | 10.82 | | MHz | model, A (lockrange) |
+| model against transistors | lock range | | | 3.91 | % | A (lockrange) |
 
 ### Power
 
@@ -150,13 +148,13 @@ The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
 | count against the carrier | whole circuit, REF_CLK 100 MHz, WINDOW 10 | 0.092 (fast) | 0.388 | 0.388 (tt) | counts | extracted, A (whole) |
-| count against the carrier | logic bench | | | 0.9 | counts | RTL, C |
-| logic bench failures | | | | 0 of 41 cases | | RTL, C |
-| unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, C |
+| count against the carrier | logic bench | | | 0.9 | counts | RTL, A (counter) |
+| logic bench failures | | | | 0 of 41 cases | | RTL, A (counter) |
+| unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, A (counter) |
 | dead core | tank shorted, after a full START | | COUNT 0, PASS 0 | | | extracted, A (deadcore) |
-| worst slack | slow Liberty, 5% derate | 0.1048 | | | ns | routed, C |
-| worst slack | fast Liberty, 5% derate | 0.1103 | | | ns | routed, C |
-| route violations | | | | 0 | | routed, C |
+| worst slack | slow Liberty, 5% derate | 0.1048 | | | ns | routed, A (flow) |
+| worst slack | fast Liberty, 5% derate | 0.1103 | | | ns | routed, A (flow) |
+| route violations | | | | 0 | | routed, A (flow) |
 
 ## Model
 
@@ -173,7 +171,7 @@ the passive tank at codes 0, 1, 2, 4, 8, 16 and 32 gives the bit steps, C
 and Q, and an .ac of each coil gives L and its mutual inductance M to the
 aggressor.
 
-| parameter at tt (run B) | value |
+| parameter at tt (run A) | value |
 |---|---|
 | L | 2.998 nH |
 | C_fixed | 266.3 fF |
@@ -190,11 +188,10 @@ and the two beats give both the carrier and the lock range, so a carrier
 that creeps between runs does not enter the comparison. At tt the beats are
 15.72 and -17.32 MHz, the solved carrier 5.1982 GHz, and the lock range
 11.26 MHz on transistors against 10.82 MHz from the model, 3.91% apart
-(run B; the limit is 20%).
+(run A; the limit is 20%).
 
-The model's own tuning over all 64 codes (runs B and D, and `make
-model-tuning` on commit 376da62 for the other corners) covers 5.10 to
-5.40 GHz without a gap at every corner:
+The model's own tuning over all 64 codes (run A at tt, and run B at the
+other corners) covers 5.10 to 5.40 GHz without a gap at every corner:
 
 | corner | codes reach | least overlap |
 |---|---|---|
@@ -230,8 +227,8 @@ the bins are 2.5 MHz apart).
 ![lockrange](lockrange.png)
 
 The single loop's lock range against the aggressor's source level, from the
-model with its tt parameters (run D), and the transistors' at the benches'
-0.1 V (run B). Adler's lock range is linear in the injected current, so the
+model with its tt parameters (run B), and the transistors' at the benches'
+0.1 V (run A). Adler's lock range is linear in the injected current, so the
 model gives a straight line by construction, and only the point at 0.1 V is
 compared with the transistors.
 
@@ -266,14 +263,14 @@ A count reads its exact value rounded up or down, since the gate's phase
 against clk_div is random. COUNT_MIN = 52723 and COUNT_MAX = 54771 therefore
 pass every carrier from 5.15 to 5.35 GHz and fail every carrier more than
 one count outside. The counter bench runs this case with carriers 1.5 counts
-inside and outside each edge (run C). At REF_CLK = 100 MHz and the same window a count is 195 kHz.
+inside and outside each edge (run A). At REF_CLK = 100 MHz and the same window a count is 195 kHz.
 
 To trim, a tester steps TRIM and BANK and reads each count. A code's range
 over VTUNE is about 37 MHz at tt, about 380 counts at the window above.
 
 ## Open items
 
-Every row of the specification is met in the runs above. These items of
+Every row of the specification is met in run A. These items of
 the plan's budgets and of the drawing stay open, each with its best figure.
 None changes a row of the specification.
 
@@ -288,7 +285,7 @@ None changes a row of the specification.
 | bank dummy ring | a ring of dummy units | none, and the 64th site is empty |
 | tank lines | no loop | the two TopMetal lines form an open loop down the bank whose coupling to the amplifier is not modelled |
 | LO detector at slow_hot and at two crossings | clk_div either the LO / 8 or static | 2 stray steps at slow_hot, 3 at ss with fast passives; no release below 435 mVpp at ff with slow passives |
-| CI time | 30 minutes | 51 minutes on 8 cores (run A) |
+| CI time | 30 minutes | 48 minutes on 8 cores (run A) |
 
 The LO detector items matter only to the test mode. A dead core leaves
 clk_div static and a running core divides at every corner and crossing run.

@@ -761,15 +761,18 @@ transistors leave Adler's law.
 
 ## CI time
 
-The clean-clone CI of commit ef9786e took 50 minutes, about 292 run-minutes
-in signoff/kultank.toml and 10 in signoff/core.toml before the model, logic
-and flow benches were added. The new benches add about 8.4 (lockrange),
-2 (flow) and 0.5 (counter) CPU minutes, and their faults rerun lockrange and
-counter. signoff starts the planted faults after every row's run, so the
-startup fault (7.8 minutes at slow) ends the run alone.
+The clean-clone CI of commit 00cebcb took 48 minutes (2887 s) on 8 cores and
+about 306 run-minutes: in signoff/kultank.toml coverage 128, whole 62, buffer
+38, pulling 18, deadcore 9, startup 8, lockrange 8, power 6, flow 2, counter
+and phasenoise 1.5, and the planted faults 15 (startup 6.4, lockrange 3.4 on
+three processes, counter 0.5); in signoff/core.toml about 10. signoff starts
+the rows in the lock's order and then the project's own, so deadcore (a
+project row) started 32 minutes in and ran alone for its last 5.5 minutes,
+and the faults start only once every row is done, so the startup fault ends
+the run alone.
 
-Two cuts of the coverage bench's cost (138 run-minutes, 12 runs) were tried
-on scratch copies at tt, each against the bench as it is (600 s of CPU):
+Two cuts of the coverage bench's cost were tried on scratch copies at tt,
+each against the bench as it is (600 s of CPU):
 
 | change | CPU | effect on the figures |
 |---|---|---|
@@ -778,7 +781,7 @@ on scratch copies at tt, each against the bench as it is (600 s of CPU):
 
 The step is what costs, and a longer one moves every carrier by several
 MHz, so neither was taken. The plan's 30 minutes would need about 240
-run-minutes in all. The coverage rows alone (four corners and eight locked
-mismatch samples) take 138, and every bench that holds the core pays about
-22 us per MOS per timepoint at a 2 to 3 ps step, so CI stays near 50
-minutes, and plan-ci-time stays listed.
+run-minutes in all, while the coverage rows alone (four corners and eight
+locked mismatch samples) take 128, and every bench that holds the core pays
+about 22 us per MOS per timepoint at a 2 to 3 ps step. CI therefore stays
+near 48 minutes, and plan-ci-time stays listed.
