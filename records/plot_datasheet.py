@@ -26,16 +26,14 @@ from measure import MeasureError  # noqa: E402
 from measure.envelope import envelope  # noqa: E402
 from measure.spur import spectrum  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
+from phase_model import AGG_AMP, logged  # noqa: E402
+import pulling_post  # noqa: E402
 
 BAND = (5.15, 5.35)
 COLOURS = {"slow": "tab:blue", "slow_hot": "tab:purple", "tt": "tab:green", "fast": "tab:red"}
 
-# pulling record: the bench's settling time, and the span shown about the carrier
-PULLING_SETTLE = 40e-9
+# span shown about the carrier
 PULLING_SPAN = 60e6
-
-# the pulling and lockrange benches drive the aggressor at this level
-LOCKRANGE_LEVEL_MV = 100
 
 
 def need(path):
@@ -71,7 +69,7 @@ def startup(axes, folders):
 def pulling(axes, folders):
     columns = read_wrdata(need(os.path.join(folders[0], "pulled.data")))
     t = column(columns, "time")
-    keep = t >= PULLING_SETTLE
+    keep = t >= pulling_post.SETTLE
     for coil, colour in (("loop", "tab:red"), ("clover", "tab:blue")):
         freqs, magnitude = spectrum(t[keep], column(columns, f"lo_{coil}")[keep])
         carrier = np.argmax(magnitude)
@@ -82,14 +80,6 @@ def pulling(axes, folders):
     axes.set_ylabel("LO spectrum (dBc)")
     axes.set_ylim(-120, 5)
     axes.legend(fontsize=7, loc="upper right")
-
-
-def logged(path, pattern):
-    with open(need(path)) as handle:
-        found = re.findall(rf"^{pattern}\s*=\s*(\S+)\s*$", handle.read(), re.MULTILINE)
-    if not found:
-        raise MeasureError(f"{path}: no line '{pattern} = number'")
-    return found
 
 
 def lockrange(axes, folders):
@@ -103,8 +93,9 @@ def lockrange(axes, folders):
     axes.loglog([level for level, _ in points], [value for _, value in points], marker="o", markersize=3,
                 color="tab:red", label="model, tt parameters")
     bench = os.path.join(folders[1], "command.log")
-    transistor = float(logged(bench, "lock_transistor_mhz")[-1])
-    axes.loglog([LOCKRANGE_LEVEL_MV], [transistor], marker="s", linestyle="none", color="black",
+    with open(need(bench)) as handle:
+        transistor = logged(handle.read(), "lock_transistor_mhz", bench)
+    axes.loglog([AGG_AMP * 1e3], [transistor], marker="s", linestyle="none", color="black",
                 label="transistors, two tones")
     levels = [level for level, _ in points]
     axes.set_xticks(levels, [f"{level:g}" for level in levels], minor=False)
