@@ -16,20 +16,16 @@ def environment(name):
     return value
 
 
-def launch(deck, env=None):
-    """Start ngspice on a written deck; its log goes beside it."""
+def start(deck, text, env=None):
+    """Write the deck and start ngspice on it; its log goes beside it."""
+    with open(deck, "w") as handle:
+        handle.write(text)
     log = deck.replace(".sp", ".log")
     handle = open(log, "w")
     process = subprocess.Popen(["ngspice", "-b", deck], stdout=handle, stderr=subprocess.STDOUT,
                                env=env or os.environ.copy())
     handle.close()
     return process, deck, log
-
-
-def start(deck, text, env=None):
-    with open(deck, "w") as handle:
-        handle.write(text)
-    return launch(deck, env)
 
 
 def finish(job, tag):

@@ -12,7 +12,8 @@ import numpy as np
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from command import SimulationError, environment, finish, launch  # noqa: E402
+import command  # noqa: E402
+from command import SimulationError, environment  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.freq import crossings, frequency  # noqa: E402
 from measure.wave import column, read_wrdata, strictly_increasing  # noqa: E402
@@ -110,9 +111,8 @@ wrdata analog.data lo p_vdd p_vddd
 
 
 def analog(corner, header, netlist, root):
-    with open("analog.sp", "w") as handle:
-        handle.write(ANALOG_DECK.format(corner=corner, header=header, netlist=netlist, root=root, stop=ANALOG_STOP))
-    finish(launch("analog.sp"), "power")
+    deck = ANALOG_DECK.format(corner=corner, header=header, netlist=netlist, root=root, stop=ANALOG_STOP)
+    command.finish(command.start("analog.sp", deck), "power")
     columns = strictly_increasing(read_wrdata("analog.data"))
     time = column(columns, "time")
     lo = column(columns, "lo")
@@ -310,9 +310,7 @@ def counter(corner, header, root, carrier):
         corner=corner, header=header, stdcell=stdcell, f_div_mhz=f_div / 1e6,
         div_start=f"{DIV_START:.4g}", div_high=f"{period / 2 - 30e-12:.6g}", div_period=f"{period:.6g}",
         statics="\n".join(statics), loads="\n".join(loads), pins=" ".join(nodes), stop=f"{COUNTER_STOP:.4g}")
-    with open("counter.sp", "w") as handle:
-        handle.write(deck)
-    finish(launch("counter.sp"), "power")
+    command.finish(command.start("counter.sp", deck), "power")
 
     columns = strictly_increasing(read_wrdata("counter.data"))
     time = column(columns, "time")
