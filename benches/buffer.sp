@@ -22,6 +22,12 @@ rbank2 bank_source bank2 1k
 rbank3 bank_source bank3 1k
 rbank4 bank_source bank4 1k
 rbank5 bank_source bank5 1k
+
+* BAND, low for band 1
+.param band = 0
+vband band_source 0 pwl(0 0 1n {band * vdd})
+rband band_source band 1k
+
 vtune tune_source 0 {tune}
 rtune tune_source vtune 1k
 
@@ -37,7 +43,7 @@ rtrim3 high_source trim3 1k
 vtest test_source 0 pwl(0 0 1n {test*vdd})
 rtest test_source test_en 1k
 
-xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + ibias test_en lo_p lo_n clk_div vdd vddd 0 kultank
 ragg aggp 0 50
 

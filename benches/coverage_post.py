@@ -12,7 +12,8 @@ from measure.freq import drift, frequency  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63]
-BAND = (5.10e9, 5.40e9)
+# Stretch each band must cover: band 1 with BAND low, band 2 with it high
+BANDS = {0: (5.10e9, 5.40e9), 1: (5.42e9, 5.90e9)}
 
 # Schedule of the deck: a lead, then each code for one period, VTUNE low for
 # the first half and high for the second. The reads start once the plates
@@ -127,22 +128,37 @@ def read_ranges(path):
     return ranges
 
 
+def band_from(text):
+    """The deck's BAND parameter, 0 or 1; the deck's default when signoff sets none."""
+    if text is None:
+        return 0
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"BAND parameter {text!r} is not a number") from None
+    if value not in BANDS:
+        raise MeasureError(f"BAND parameter {text!r} is neither 0 nor 1")
+    return int(value)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
+        band = band_from(os.environ.get("SIGNOFF_BAND"))
         rows = settled_rows(os.path.join(folder, "coverage.data"), vdd, windows())
         ranges = code_ranges(rows)
-        _, least, pair = gap_overlap(ranges, *BAND)
+        _, least, pair = gap_overlap(ranges, *BANDS[band])
         filled, residual = fill_codes(ranges)
-        widest, _, _ = gap_overlap(filled, *BAND)
+        widest, _, _ = gap_overlap(filled, *BANDS[band])
         write_ranges(os.path.join(folder, "coverage_ranges.csv"), filled)
     except MeasureError as error:
         print(f"coverage failed: {error}")
         return 1
     low = min(min(ends) for ends in ranges.values())
     high = max(max(ends) for ends in ranges.values())
-    print(f"codes reach {low / 1e9:.3f} to {high / 1e9:.3f} GHz; least overlap at codes {pair[0]}-{pair[1]}")
+    print(f"band {band + 1}, {BANDS[band][0] / 1e9:.2f} to {BANDS[band][1] / 1e9:.2f} GHz: codes reach "
+          f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz; least overlap at codes {pair[0]}-{pair[1]}")
     print(f"unmeasured codes from the bit fit, {residual / 1e6:.2f} MHz from the measured codes before correction")
     print(f"gap_mhz = {widest / 1e6:.3f}")
     print(f"overlap_min_pct = {least:.2f}")

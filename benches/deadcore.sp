@@ -24,6 +24,12 @@ rbank2 0 bank2 1k
 rbank3 0 bank3 1k
 rbank4 0 bank4 1k
 rbank5 high_source bank5 1k
+
+* BAND, low for band 1
+.param band = 0
+vband band_source 0 pwl(0 0 1n {band * vdd})
+rband band_source band 1k
+
 rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
@@ -31,7 +37,7 @@ rtrim3 high_source trim3 1k
 rtest high_source test_en 1k
 
 * circuit
-xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + ibias test_en lo_p lo_n clk_div vdd vddd 0 kultank
 
 * Tank short. No lumped R is allowed outside the coil models, so a wide

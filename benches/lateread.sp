@@ -34,11 +34,17 @@ rbank2 bank2_source bank2 1k
 rbank3 bank3_source bank3 1k
 rbank4 bank4_source bank4 1k
 rbank5 bank5_source bank5 1k
+
+* BAND, low for band 1
+.param band = 0
+vband band_source 0 pwl(0 0 1n {band * vdd})
+rband band_source band 1k
+
 vtune tune_source 0 0.2
 rtune tune_source vtune 1k
 
 * core, bias and coil
-xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + vbp vgp vdd 0 vco_core
 xbias ibias vbp vbn vgp vdd 0 bias
 xcoil tankp tankn aggp 0 clover

@@ -80,8 +80,11 @@ rtrim2 0 trim2 1k
 rtrim3 high_source trim3 1k
 rtune tune_source vtune 1k
 
+* BAND low, band 1
+rband 0 band 1k
+
 * core, bias and the product's clover
-xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + vbp vgp vdd_core 0 vco_core
 xbias ibias vbp vbn vgp vdd 0 bias
 xcoil tankp tankn aggp 0 clover
@@ -255,7 +258,7 @@ ragg agg_source aggp 50
 * start-up kick, as in the pulling bench
 ikick 0 xdut.tankp pulse(0 50u 2n 20p 20p 100p 1)
 
-xdut aggp 0 vtune low low low low low high low low low high ibias low lo_p lo_n clk_div vdd vddd 0 kultank_loop
+xdut aggp 0 vtune low low low low low high low low low low high ibias low lo_p lo_n clk_div vdd vddd 0 kultank_loop
 
 xmix_p lo_p 0 cap_cmim w=7.3u l=7.3u
 xmix_n lo_n 0 cap_cmim w=7.3u l=7.3u

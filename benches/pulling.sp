@@ -53,8 +53,8 @@ Ral al0 aggpl 50
 Ikc 0 xc.tankp pulse(0 50u 2n 20p 20p 100p 1)
 Ikl 0 xl.tankp pulse(0 50u 2n 20p 20p 100p 1)
 
-Xc aggpc 0 vtc loc loc loc loc loc hic loc loc loc hic ibc loc lopc lonc clkc vddc vdddc 0 kultank
-Xl aggpl 0 vtl lol lol lol lol lol hil lol lol lol hil ibl lol lopl lonl clkl vddl vdddl 0 kultank_loop
+Xc aggpc 0 vtc loc loc loc loc loc hic loc loc loc loc hic ibc loc lopc lonc clkc vddc vdddc 0 kultank
+Xl aggpl 0 vtl lol lol lol lol lol hil lol lol lol lol hil ibl lol lopl lonl clkl vddl vdddl 0 kultank_loop
 
 * mixer load, counter input
 Xmpc lopc 0 cap_cmim w=7.3u l=7.3u

@@ -20,6 +20,12 @@ rbank2 0 bank2 1k
 rbank3 0 bank3 1k
 rbank4 0 bank4 1k
 rbank5 0 bank5 1k
+
+* BAND, low for band 1
+.param band = 0
+vband band_source 0 {band * vdd}
+rband band_source band 1k
+
 rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
@@ -27,7 +33,7 @@ rtrim3 vdd trim3 1k
 vtune tune_source 0 1.0
 rtune tune_source vtune 1k
 
-xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + vbp vgp vdd 0 vco_core
 xbias ibias vbp vbn vgp vdd 0 bias
 xcoil tankp tankn aggp 0 clover

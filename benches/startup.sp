@@ -14,6 +14,12 @@ rbank2 0 bank2 1k
 rbank3 0 bank3 1k
 rbank4 0 bank4 1k
 rbank5 high_source bank5 1k
+
+* BAND, low for band 1
+.param band = 0
+vband band_source 0 pwl(0 0 1n {band * vdd})
+rband band_source band 1k
+
 vtune tune_source 0 0.6
 rtune tune_source vtune 1k
 
@@ -26,7 +32,7 @@ rtrim2 trim_low_source trim2 1k
 rtrim3 trim_high_source trim3 1k
 
 * core, bias and coil
-xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + vbp vgp vdd 0 vco_core
 xbias ibias vbp vbn vgp vdd 0 bias
 xcoil tankp tankn aggp 0 clover

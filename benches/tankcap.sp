@@ -17,6 +17,12 @@ vbank2 bank2 0 0
 vbank3 bank3 0 0
 vbank4 bank4 0 0
 vbank5 bank5 0 0
+
+* BAND, low for band 1
+.param band = 0
+vband band_source 0 {band * vdd}
+rband band_source band 1k
+
 rtrim0 0 trim0 1k
 rtrim1 0 trim1 1k
 rtrim2 0 trim2 1k
@@ -24,7 +30,7 @@ rtrim3 vdd trim3 1k
 vtune tune_source 0 0.6
 rtune tune_source vtune 1k
 
-xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 trim0 trim1 trim2 trim3
+xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + vbp vgp vdd 0 vco_core
 xbias ibias vbp vbn vgp vdd 0 bias
 rvbn vbn 0 1meg

@@ -1,9 +1,9 @@
 * kultank VCO: core, LO buffer, test path and bias, coil pins out
-.subckt vco TANKP TANKN VTUNE BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 TRIM0 TRIM1 TRIM2 TRIM3
+.subckt vco TANKP TANKN VTUNE BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 BAND TRIM0 TRIM1 TRIM2 TRIM3
 + IBIAS TEST_EN LO_P LO_N CLK_DIV VDD VDDD VSS
 
 * core
-xcore TANKP TANKN VTUNE BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 TRIM0 TRIM1 TRIM2 TRIM3
+xcore TANKP TANKN VTUNE BANK0 BANK1 BANK2 BANK3 BANK4 BANK5 BAND TRIM0 TRIM1 TRIM2 TRIM3
 + vbp vgp VDD VSS vco_core
 
 * bias
