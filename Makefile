@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup bank layout plot plots rules extract whole test pytest signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector model-tuning model-lockrange
+.PHONY: setup bank layout plot plots rules extract whole test pytest signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector bandflip model-tuning model-lockrange
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -72,27 +72,35 @@ signoff:
 	done; \
 	exit $$status
 
-# Records outside CI; each leaves its log in build/records
+# Records outside CI; each leaves its log in build/records. BAND is the pin's
+# level: 0 for band 1, 1 for band 2.
 RECORDS := build/records
 JOBS ?= 4
 SWEEP_CORNERS := tt slow_hot fast
 
-records: sizing lateread coverage-mismatch fullsweep budget crossings model-tuning model-lockrange
+records: sizing lateread coverage-mismatch fullsweep budget detector bandflip crossings model-tuning model-lockrange
 
 sizing:
 	@mkdir -p $(RECORDS)
-	for corner in slow slow_hot tt fast; do \
-	  $(SIGNOFF) sim records/records.toml sizing --corner $$corner --out $(RECORDS)/sizing_$$corner; \
-	done 2>&1 | tee $(RECORDS)/sizing.log
+	for band in 0 1; do for corner in slow slow_hot tt fast; do \
+	  $(SIGNOFF) sim records/records.toml sizing --corner $$corner --at band=$$band \
+	    --out $(RECORDS)/sizing_band$$((band + 1))_$$corner; \
+	done; done 2>&1 | tee $(RECORDS)/sizing.log
 
 lateread:
 	@mkdir -p $(RECORDS)
-	$(SIGNOFF) sim records/records.toml lateread --corner slow_hot --out $(RECORDS)/lateread 2>&1 | tee $(RECORDS)/lateread.log
+	for band in 0 1; do \
+	  $(SIGNOFF) sim records/records.toml lateread --corner slow_hot --at band=$$band \
+	    --out $(RECORDS)/lateread_band$$((band + 1)); \
+	done 2>&1 | tee $(RECORDS)/lateread.log
 
+# band 1 at slow_hot, band 2 at fast, where its top sits lowest
 coverage-mismatch:
 	@mkdir -p $(RECORDS)
-	$(SIGNOFF) sim signoff/kultank.toml coverage --corner slow_hot --samples 8 -j $(JOBS) \
-	  --out $(RECORDS)/coverage_mismatch 2>&1 | tee $(RECORDS)/coverage_mismatch.log
+	( $(SIGNOFF) sim signoff/kultank.toml coverage --corner slow_hot --samples 8 -j $(JOBS) \
+	    --out $(RECORDS)/coverage_mismatch_band1; \
+	  $(SIGNOFF) sim records/records.toml coverage --corner fast --at band=1 --samples 8 -j $(JOBS) \
+	    --out $(RECORDS)/coverage_mismatch_band2 ) 2>&1 | tee $(RECORDS)/coverage_mismatch.log
 
 budget: $(OWN_NETLIST)
 	@mkdir -p $(RECORDS)
@@ -100,13 +108,23 @@ budget: $(OWN_NETLIST)
 	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --schematic --out $(RECORDS)/tankcap_schematic; \
 	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --out $(RECORDS)/tankcap_extracted ) 2>&1 | tee $(RECORDS)/budget.log
 
+# at band 1's centre and at band 2's top
 detector:
 	@mkdir -p $(RECORDS)
-	for corner in slow_hot fast tt slow; do \
-	  $(SIGNOFF) sim records/records.toml detector --corner $$corner --out $(RECORDS)/detector_$$corner; \
-	done 2>&1 | tee $(RECORDS)/detector.log
+	( for corner in slow_hot fast tt slow; do \
+	    $(SIGNOFF) sim records/records.toml detector --corner $$corner --out $(RECORDS)/detector_$$corner; \
+	  done; \
+	  for corner in slow_hot fast; do \
+	    $(SIGNOFF) sim records/records.toml detector --corner $$corner --at carrier=5.95e9 \
+	      --out $(RECORDS)/detector_band2_$$corner; \
+	  done ) 2>&1 | tee $(RECORDS)/detector.log
 
-# each block's shortest bench at the crossings, and the divider path at slow
+# BAND low to high and back while the core runs
+bandflip:
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim records/records.toml bandflip --corner slow_hot --out $(RECORDS)/bandflip 2>&1 | tee $(RECORDS)/bandflip.log
+
+# each block's shortest bench at the crossings in both bands, and the divider path at slow
 CROSSINGS := fast_low slow_fast_rc fast_slow_rc
 
 crossings: $(OWN_NETLIST)
@@ -114,17 +132,23 @@ crossings: $(OWN_NETLIST)
 	( for corner in $(CROSSINGS); do \
 	    $(SIGNOFF) sim records/records.toml startup coverage buffer detector --corner $$corner --samples 0 -j $(JOBS) \
 	      --out $(RECORDS)/crossing_$$corner; \
+	    $(SIGNOFF) sim records/records.toml startup coverage buffer --corner $$corner --at band=1 --samples 0 -j $(JOBS) \
+	      --out $(RECORDS)/crossing_band2_$$corner; \
+	    $(SIGNOFF) sim records/records.toml detector --corner $$corner --at carrier=5.95e9 \
+	      --out $(RECORDS)/crossing_band2_detector_$$corner; \
 	  done; \
 	  $(SIGNOFF) sim records/records.toml detector --corner slow --out $(RECORDS)/crossing_slow ) 2>&1 | tee $(RECORDS)/crossings.log
 
 fullsweep:
 	@mkdir -p $(RECORDS)
-	for corner in $(SWEEP_CORNERS); do \
-	  $(SIGNOFF) sim records/records.toml fullsweep --corner $$corner --at first=0,16,32,48 -j $(JOBS) \
-	    --out $(RECORDS)/fullsweep_$$corner; \
-	  $(SIGNOFF) sim signoff/kultank.toml coverage --corner $$corner --samples 0 --out $(RECORDS)/coverage_$$corner; \
-	  $(PYTHON) records/compare_sweep.py $(RECORDS)/coverage_$$corner $(RECORDS)/fullsweep_$$corner; \
-	done 2>&1 | tee $(RECORDS)/fullsweep.log
+	for band in 0 1; do for corner in $(SWEEP_CORNERS); do \
+	  name=band$$((band + 1))_$$corner; \
+	  $(SIGNOFF) sim records/records.toml fullsweep --corner $$corner --at first=0,16,32,48 --at band=$$band -j $(JOBS) \
+	    --out $(RECORDS)/fullsweep_$$name; \
+	  $(SIGNOFF) sim records/records.toml coverage --corner $$corner --at band=$$band --samples 0 \
+	    --out $(RECORDS)/coverage_$$name; \
+	  $(PYTHON) records/compare_sweep.py $$((band + 1)) $(RECORDS)/coverage_$$name $(RECORDS)/fullsweep_$$name; \
+	done; done 2>&1 | tee $(RECORDS)/fullsweep.log
 
 clean:
 	rm -rf build

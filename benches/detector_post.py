@@ -16,8 +16,8 @@ from measure.wave import column, read_wrdata, strictly_increasing
 DIVIDE = 8
 TOLERANCE = 0.005
 
-# The band at clk_div, 5.15 to 5.35 GHz over 8
-BAND = (5.15e9 / DIVIDE, 5.35e9 / DIVIDE)
+# The bands at clk_div, 5.15 to 5.35 and 5.47 to 5.85 GHz over 8
+BANDS = ((5.15e9 / DIVIDE, 5.35e9 / DIVIDE), (5.47e9 / DIVIDE, 5.85e9 / DIVIDE))
 
 # A step is a plateau of AMP at least this long, read over its last part
 SHORTEST_STEP = 5e-9
@@ -107,7 +107,7 @@ def main(directory=None):
         raise MeasureError(f"{len(steps)} steps found in the sweep, the deck has {STEPS}")
     stray = [r for r in results if r[3] == NEITHER]
     print(f"stray_steps = {len(stray)}")
-    print(f"stray_in_band = {sum(BAND[0] <= r[4] <= BAND[1] for r in stray)}")
+    print(f"stray_in_band = {sum(any(low <= r[4] <= high for low, high in BANDS) for r in stray)}")
 
     # Start-up with an LO present from the supply ramp
     time, lo, clock, offset, amp = read(os.path.join(directory, "detector_start.data"))

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 
-from coverage_post import BAND, CODES, read_ranges  # noqa: E402
+from coverage_post import BANDS, CODES, read_ranges  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.coverage import gap_overlap  # noqa: E402
 
@@ -30,16 +30,17 @@ def read_tables(pattern):
 
 
 def main():
-    if len(sys.argv) != 3:
-        print("usage: compare_sweep.py COVERAGE_RUN_FOLDER FULLSWEEP_RUN_FOLDER")
+    if len(sys.argv) != 4 or sys.argv[1] not in ("1", "2"):
+        print("usage: compare_sweep.py BAND COVERAGE_RUN_FOLDER FULLSWEEP_RUN_FOLDER, BAND 1 or 2")
         return 2
+    band = BANDS[int(sys.argv[1]) - 1]
     try:
-        coverage = read_tables(os.path.join(sys.argv[1], "**", "coverage_ranges.csv"))
-        sweep = read_tables(os.path.join(sys.argv[2], "**", "fullsweep_ranges.csv"))
+        coverage = read_tables(os.path.join(sys.argv[2], "**", "coverage_ranges.csv"))
+        sweep = read_tables(os.path.join(sys.argv[3], "**", "fullsweep_ranges.csv"))
         missing = sorted(set(range(64)) - set(sweep))
         if missing:
             raise MeasureError(f"the full sweep lacks codes {missing}")
-        widest, least, pair = gap_overlap(sweep, *BAND)
+        widest, least, pair = gap_overlap(sweep, *band)
     except MeasureError as error:
         print(f"compare failed: {error}")
         return 1
@@ -52,7 +53,7 @@ def main():
         kind = "measured" if code in MEASURED else "fitted"
         worst[code in MEASURED] = max(worst[code in MEASURED], *(abs(d) for d in delta))
         print(f"{code:4d}  {low / 1e9:9.4f}  {high / 1e9:10.4f}  {delta[0]:+10.2f}  {delta[1]:+8.2f}  {kind}")
-    print(f"full sweep: gap {widest / 1e6:.3f} MHz, least overlap {least:.2f}% at codes {pair[0]}-{pair[1]}")
+    print(f"full sweep, band {sys.argv[1]}: gap {widest / 1e6:.3f} MHz, least overlap {least:.2f}% at codes {pair[0]}-{pair[1]}")
     print(f"largest difference from the coverage bench: {worst[True]:.2f} MHz at measured codes, "
           f"{worst[False]:.2f} MHz at fitted codes")
     return 0
