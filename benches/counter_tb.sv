@@ -7,6 +7,9 @@ module counter_tb;
     localparam real BAND_LOW   = 5.15e9;
     localparam real BAND_HIGH  = 5.35e9;
     localparam real BAND_MID   = 5.25e9;
+    localparam real BAND2_LOW  = 5.47e9;
+    localparam real BAND2_HIGH = 5.85e9;
+    localparam real BAND2_TOP  = 6.02e9;
 
     typedef enum int {EXACT, SATURATED, PARTIAL} kind_t;
 
@@ -315,6 +318,29 @@ module counter_tb;
                    EXACT, 1'b1);
         count_case("tester_high_outside", 50.0e6, 4095, BAND_HIGH + 1.5 * step_hz, 0.83, count_min, count_max,
                    EXACT, 1'b0);
+
+        // The same at band 2's edges
+        count_min = int'(gate_count(50.0e6, 4095, BAND2_LOW));
+        count_max = int'(gate_count(50.0e6, 4095, BAND2_HIGH));
+        $display("counter_tb: band 2 tester limits %0d to %0d", count_min, count_max);
+        count_case("tester_band2_low_inside", 50.0e6, 4095, BAND2_LOW + 1.5 * step_hz, 0.53, count_min, count_max,
+                   EXACT, 1'b1);
+        count_case("tester_band2_low_outside", 50.0e6, 4095, BAND2_LOW - 1.5 * step_hz, 0.53, count_min, count_max,
+                   EXACT, 1'b0);
+        count_case("tester_band2_high_inside", 50.0e6, 4095, BAND2_HIGH - 1.5 * step_hz, 0.71, count_min,
+                   count_max, EXACT, 1'b1);
+        count_case("tester_band2_high_outside", 50.0e6, 4095, BAND2_HIGH + 1.5 * step_hz, 0.71, count_min,
+                   count_max, EXACT, 1'b0);
+
+        // Band 2's fastest clk_div, about 753 MHz (code 0 at slow_hot with
+        // mismatch), at the tester window and at the whole-circuit set-up.
+        // The limits are the exact count's neighbours widened by one count.
+        count_min = int'($floor(gate_count(50.0e6, 4095, BAND2_TOP))) - 1;
+        count_max = int'($ceil(gate_count(50.0e6, 4095, BAND2_TOP))) + 1;
+        count_case("band2_top_tester", 50.0e6, 4095, BAND2_TOP, 0.19, count_min, count_max, EXACT, 1'b1);
+        count_min = int'($floor(gate_count(100.0e6, 10, BAND2_TOP))) - 1;
+        count_max = int'($ceil(gate_count(100.0e6, 10, BAND2_TOP))) + 1;
+        count_case("band2_top_whole", 100.0e6, 10, BAND2_TOP, 0.67, count_min, count_max, EXACT, 1'b1);
 
         // Saturation: a tester REF_CLK of 2.56 MHz and WINDOW = 4095 take a
         // carrier in the band past 2^20 counts. A count just under the top
