@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lock range of the phase-domain model against the loop VCO on transistors, and the model's coverage."""
+"""Lock range of the phase-domain model against the loop VCO on transistors, and the model's coverage in both bands."""
 
 import os
 import resource
@@ -61,6 +61,7 @@ def main():
         print(f"{TAG}: model code {pm.CODE} at {control} V: {value / 1e9:.6f} GHz, "
               f"{(value - tune['frequency'][control]) / 1e6:+.3f} MHz from the core")
     pm.print_coverage(carriers, TAG)
+    pm.print_coverage(pm.model_tuning(model, model_env, TAG, band=2), TAG, band=2)
 
     free, model_tones, model_beats, model_f0, model_lock = pm.model_lock(model, model_env, TAG)
     print(f"model_free_ghz = {free / 1e9:.6f}")

@@ -14,13 +14,13 @@ sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 from command import SimulationError, environment, finish, start  # noqa: E402,F401
-from coverage_post import BAND, DRIFT_LIMIT, GROWTH_LIMIT, LEAD  # noqa: E402
+from coverage_post import BANDS, DRIFT_LIMIT, GROWTH_LIMIT, LEAD  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.beat import beat, two_tone  # noqa: E402
 from measure.coverage import gap_overlap  # noqa: E402
 from measure.envelope import envelope, growth  # noqa: E402
 from measure.freq import crossings, drift, frequency  # noqa: E402
-from measure.tank import bit_steps, varactor_fit  # noqa: E402
+from measure.tank import bit_steps, capacitance, varactor_fit  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 
 CODE = 32
@@ -28,6 +28,12 @@ BITS = 6
 V_MID = 0.6
 AC_CODES = (0, 1, 2, 4, 8, 16, 32)
 VTUNE_ENDS = (0.2, 1.0)
+
+# Bands by number: BAND level, stretch the codes must cover, and suffix of
+# the printed figures
+BAND_LEVEL = {1: 0, 2: 1}
+EDGES = {band: BANDS[level] for band, level in BAND_LEVEL.items()}
+SUFFIX = {1: "", 2: "_band2"}
 
 # Tune run: the coverage bench's lead at 0.6 V, then 0.2 V and 1.0 V
 TUNE_STEP = 3.5e-9
@@ -80,8 +86,7 @@ rtrim2 0 trim2 1k
 rtrim3 high_source trim3 1k
 rtune tune_source vtune 1k
 
-* BAND low, band 1
-rband 0 band 1k
+{band}
 
 * core, bias and the product's clover
 xcore tankp tankn vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
@@ -147,7 +152,7 @@ TANK_DECK = """phase model block run: passive tank by bank code, admittance acro
 .include {netlist}
 
 * The pair is scaled away, so the admittance is that of the coil, bank,
-* varactor, fixed capacitor and loads.
+* varactor, band capacitor and loads.
 .options sparse
 
 {surroundings}
@@ -169,10 +174,15 @@ alter @n.xcore.xpair.xmn1.nsg13_lv_nmos[mult] = 1e-6
 alter @n.xcore.xpair.xmn2.nsg13_lv_nmos[mult] = 1e-6
 alter @n.xcore.xpair.xmp1.nsg13_lv_pmos[mult] = 1e-6
 alter @n.xcore.xpair.xmp2.nsg13_lv_pmos[mult] = 1e-6
+{bands}.endc
+.end
+"""
+
+TANK_BAND = """alter vband dc = {level} * supply
 foreach code {codes}
   let bits = $code
 {bit_lines}  op
-  ac lin 3 5.05e9 5.45e9
+  ac lin 3 {low:.4g} {high:.4g}
   let y = 1 / (v(tankp) - v(tankn))
   let g_low = real(y[0])
   let g_mid = real(y[1])
@@ -180,13 +190,15 @@ foreach code {codes}
   let b_low = imag(y[0])
   let b_mid = imag(y[1])
   let b_high = imag(y[2])
-  echo "g_code_$code = $&g_low $&g_mid $&g_high"
-  echo "b_code_$code = $&b_low $&b_mid $&b_high"
+  echo "g_band{band}_code_$code = $&g_low $&g_mid $&g_high"
+  echo "b_band{band}_code_$code = $&b_low $&b_mid $&b_high"
 end
-.endc
-.end
 """
-TANK_FREQUENCIES = np.array([5.05e9, 5.25e9, 5.45e9])
+
+# Band 1 gives the bit steps and loss. Band 2 is read at code 32 only, about
+# its own carrier there, for the band step.
+TANK_FREQUENCIES = {1: np.array([5.05e9, 5.25e9, 5.45e9]), 2: np.array([5.30e9, 5.50e9, 5.70e9])}
+TANK_CODES = {1: AC_CODES, 2: (CODE,)}
 
 # Each coil is read at 100 MHz, where its joint capacitors do not matter:
 # once driven across its tank ports, and once from the aggressor with the
@@ -283,10 +295,10 @@ wrdata {data} lo
 """
 
 
-def surroundings(ramp):
+def surroundings(ramp, band="* BAND low, band 1\nrband 0 band 1k"):
     if ramp:
-        return TANK_SURROUNDINGS.format(supply="pwl(0 0 1n {vdd})", bias="pwl(0 0 1n 20u)")
-    return TANK_SURROUNDINGS.format(supply="{vdd}", bias="20u")
+        return TANK_SURROUNDINGS.format(supply="pwl(0 0 1n {vdd})", bias="pwl(0 0 1n 20u)", band=band)
+    return TANK_SURROUNDINGS.format(supply="{vdd}", bias="20u", band=band)
 
 
 def tune_deck(header, netlist):
@@ -344,24 +356,31 @@ def tank_deck(header, netlist):
     steps = [f"  let level = bits - 2 * floor(bits / 2)\n  alter vbit{bit} dc = level * supply\n"
              for bit in range(BITS)]
     bit_lines = "  let bits = floor(bits / 2)\n".join(steps)
-    return TANK_DECK.format(header=header, netlist=netlist, surroundings=surroundings(False), supply="{vdd}",
-                            codes=" ".join(str(code) for code in AC_CODES), bit_lines=bit_lines)
+    bands = "".join(TANK_BAND.format(band=band, level=BAND_LEVEL[band], bit_lines=bit_lines,
+                                     codes=" ".join(str(code) for code in TANK_CODES[band]),
+                                     low=TANK_FREQUENCIES[band][0], high=TANK_FREQUENCIES[band][-1])
+                    for band in TANK_CODES)
+    return TANK_DECK.format(header=header, netlist=netlist, supply="{vdd}", bands=bands,
+                            surroundings=surroundings(False, "* BAND from the control block\nvband band 0 0"))
 
 
 def read_tank(text, source="tank.log"):
-    """Conductance and susceptance across the passive tank at TANK_FREQUENCIES, by code."""
+    """Conductance and susceptance across the passive tank at TANK_FREQUENCIES, by band and code."""
     admittance = {}
-    for code in AC_CODES:
-        values = []
-        for part in ("g", "b"):
-            found = re.findall(rf"^{part}_code_{code}\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
-            if len(found) != 1:
-                raise MeasureError(f"{source}: expected one line of {part}_code_{code}, found {len(found)}")
-            try:
-                values.append(np.array([float(value) for value in found[0]]))
-            except ValueError:
-                raise MeasureError(f"{source}: {part}_code_{code} is not three numbers") from None
-        admittance[code] = tuple(values)
+    for band, codes in TANK_CODES.items():
+        admittance[band] = {}
+        for code in codes:
+            values = []
+            for part in ("g", "b"):
+                name = f"{part}_band{band}_code_{code}"
+                found = re.findall(rf"^{name}\s*=\s*(\S+)\s+(\S+)\s+(\S+)\s*$", text, re.MULTILINE)
+                if len(found) != 1:
+                    raise MeasureError(f"{source}: expected one line of {name}, found {len(found)}")
+                try:
+                    values.append(np.array([float(value) for value in found[0]]))
+                except ValueError:
+                    raise MeasureError(f"{source}: {name} is not three numbers") from None
+            admittance[band][code] = tuple(values)
     return admittance
 
 
@@ -399,36 +418,73 @@ def parameters(tune, admittance, coil, coupling="m_clover"):
     """The model's parameters from the block runs.
 
     The tuning describes the product's tank: the clover's inductance, the
-    clover core's carrier at code 32 and the passive tank's steps and loss.
-    `coupling` picks the coil whose field the model feels.
+    clover core's carrier at code 32 in band 1 and the passive tank's steps,
+    band step and loss. `coupling` picks the coil whose field the model feels.
     """
     inductance = coil["l_clover"]
     fixed, slope, curve = varactor_fit(inductance, tune["frequency"], V_MID)
     ends = [slope + 2 * curve * (control - V_MID) for control in VTUNE_ENDS]
     if min(ends) * max(ends) <= 0:
         raise MeasureError("the varactor fit turns inside the control's range, so its ends are not its range")
-    omegas = 2 * math.pi * TANK_FREQUENCIES
-    steps = bit_steps({code: admittance[code][1][1] / omegas[1] for code in AC_CODES}, BITS)
-    fixed -= sum(step for bit, step in enumerate(steps) if CODE >> bit & 1)
+    omegas = 2 * math.pi * TANK_FREQUENCIES[1]
+    steps = bit_steps({code: admittance[1][code][1][1] / omegas[1] for code in AC_CODES}, BITS)
+    carrier = tune["frequency"][V_MID]
+    band, _ = band_step(inductance, carrier, admittance)
+    fixed -= sum(step for bit, step in enumerate(steps) if CODE >> bit & 1) + band
 
     # tank loss at the carrier, from the passive tank at code 32
-    carrier = tune["frequency"][V_MID]
-    conductance = float(np.polyval(np.polyfit(TANK_FREQUENCIES, admittance[CODE][0], 2), carrier))
+    conductance = float(np.polyval(np.polyfit(TANK_FREQUENCIES[1], admittance[1][CODE][0], 2), carrier))
     if not conductance > 0:
         raise MeasureError(f"passive tank conductance {conductance:g} S at the carrier")
-    capacitance = 1.0 / ((2 * math.pi * carrier) ** 2 * inductance)
-    quality = 2 * math.pi * carrier * capacitance / conductance
-    model = {"L": inductance, "C_fixed": fixed, "V_mid": V_MID, "C_var1": slope, "C_var2": curve,
-             "Q": quality, "A": tune["amplitude"], "L_agg": coil["l_agg"], "M": coil[coupling]}
+    quality = 2 * math.pi * carrier * capacitance(inductance, carrier) / conductance
+    model = {"L": inductance, "C_fixed": fixed, "C_band": band, "V_mid": V_MID, "C_var1": slope,
+             "C_var2": curve, "Q": quality, "A": tune["amplitude"], "L_agg": coil["l_agg"], "M": coil[coupling]}
     for bit, step in enumerate(steps):
         model[f"C_bit{bit}"] = step
     return model
+
+
+def tank_capacitance(inductance, frequencies, susceptance, at):
+    """The passive tank's capacitance beside the inductance, B / omega + 1 / (omega^2 L), at a frequency."""
+    omegas = 2 * math.pi * np.asarray(frequencies)
+    values = np.asarray(susceptance) / omegas + 1.0 / (omegas ** 2 * inductance)
+    return float(np.polyval(np.polyfit(np.asarray(frequencies) / 1e9, values, 2), at / 1e9))
+
+
+def band_step(inductance, carrier, admittance):
+    """The tank's step from band 1 to band 2 at code 32, and the carrier it leaves in band 2.
+
+    We take the step between band 1's carrier and band 2's rather than at one
+    frequency, so it also holds the coil's rise in effective inductance
+    between the bands, which the model's constant L can't follow.
+    """
+    low = tank_capacitance(inductance, TANK_FREQUENCIES[1], admittance[1][CODE][1], carrier)
+    total = capacitance(inductance, carrier)
+    upper = carrier
+    for _ in range(20):
+        step = low - tank_capacitance(inductance, TANK_FREQUENCIES[2], admittance[2][CODE][1], upper)
+        if not (math.isfinite(step) and 0 < step < total):
+            raise MeasureError(f"band step of {step * 1e15:.3f} fF at code {CODE}")
+        previous, upper = upper, 1.0 / (2 * math.pi * math.sqrt(inductance * (total - step)))
+        if abs(upper - previous) < 1e3:
+            return step, upper
+    raise MeasureError(f"band 2's carrier at code {CODE} does not settle")
+
+
+def model_carrier(model, code, control, band=1):
+    """Free-running carrier by the model's own equation."""
+    bank = sum(model[f"C_bit{bit}"] for bit in range(BITS) if code >> bit & 1)
+    offset = control - model["V_mid"]
+    tank = (model["C_fixed"] + (model["C_band"] if band == 1 else 0.0) + bank
+            + model["C_var1"] * offset + model["C_var2"] * offset ** 2)
+    return 1.0 / (2 * math.pi * math.sqrt(model["L"] * tank))
 
 
 def print_parameters(model, tune, coil, tag, coupling):
     print(f"{tag}: model parameters, tuning from the clover core, coupling from the {coupling[2:]} coil")
     print(f"model_l_nh = {model['L'] * 1e9:.5f}")
     print(f"model_c_fixed_ff = {model['C_fixed'] * 1e15:.3f}")
+    print(f"model_c_band_ff = {model['C_band'] * 1e15:.3f}")
     for bit in range(BITS):
         print(f"model_c_bit{bit}_ff = {model[f'C_bit{bit}'] * 1e15:.4f}")
     print(f"model_c_var1_ff_per_v = {model['C_var1'] * 1e15:.4f}")
@@ -444,6 +500,8 @@ def print_parameters(model, tune, coil, tag, coupling):
     print(f"model_m_clover_ph = {coil['m_clover'] * 1e12:.4f}")
     for control in sorted(tune["frequency"]):
         print(f"core_f_{control * 10:02.0f}_ghz = {tune['frequency'][control] / 1e9:.6f}")
+    print(f"{tag}: model code {CODE} at {V_MID} V: {model_carrier(model, CODE, V_MID, 1) / 1e9:.6f} GHz in band 1, "
+          f"{model_carrier(model, CODE, V_MID, 2) / 1e9:.6f} GHz in band 2")
 
 
 # Model runs
@@ -462,12 +520,12 @@ def compile_model(folder):
     return dict(os.environ, SPICE_USERINIT_DIR=init)
 
 
-def model_card(name, model, code):
+def model_card(name, model, code, band=1):
     values = " ".join(f"{key}={value:.9g}" for key, value in model.items())
-    return f".model {name} vco_phase code={code} {values}"
+    return f".model {name} vco_phase code={code} band={band} {values}"
 
 
-MODEL_TUNING_DECK = """phase model: every code at VTUNE {controls} V
+MODEL_TUNING_DECK = """phase model: every code at VTUNE {controls} V in band {band}
 {cards}
 {sources}
 {instances}
@@ -476,18 +534,19 @@ MODEL_TUNING_DECK = """phase model: every code at VTUNE {controls} V
 set wr_singlescale
 set wr_vecnames
 tran {step} {stop} 0 {step}
-wrdata model_tuning.data {outputs}
+wrdata {data} {outputs}
 .endc
 .end
 """
 
 
-def model_tuning(model, env, tag, controls=VTUNE_ENDS):
-    """Carrier of every code at each control voltage, from the model's own transient.
+def model_tuning(model, env, tag, controls=VTUNE_ENDS, band=1):
+    """Carrier of every code at each control voltage in one band, from the model's own transient.
 
     Returns {code: [carrier at each control]}.
     """
-    cards = "\n".join(model_card(f"vco_code{code}", model, code) for code in range(1 << BITS))
+    name = f"model_tuning{SUFFIX[band]}"
+    cards = "\n".join(model_card(f"vco_code{code}", model, code, band) for code in range(1 << BITS))
     sources = "\n".join(f"vtune{index} tune{index} 0 {control}" for index, control in enumerate(controls))
     instances = []
     outputs = []
@@ -495,11 +554,12 @@ def model_tuning(model, env, tag, controls=VTUNE_ENDS):
         for index in range(len(controls)):
             instances.append(f"n{code}_{index} out{code}_{index} tune{index} 0 0 vco_code{code}")
             outputs.append(f"v(out{code}_{index})")
-    deck = MODEL_TUNING_DECK.format(controls=", ".join(f"{control:g}" for control in controls), cards=cards,
-                                    sources=sources, instances="\n".join(instances), step=f"{MODEL_STEP:.3g}",
-                                    stop=f"{MODEL_FREE_STOP:.4g}", outputs=" ".join(outputs))
-    finish(start("model_tuning.sp", deck, env), tag)
-    waves = read_wrdata("model_tuning.data")
+    deck = MODEL_TUNING_DECK.format(controls=", ".join(f"{control:g}" for control in controls), band=band,
+                                    cards=cards, sources=sources, instances="\n".join(instances),
+                                    step=f"{MODEL_STEP:.3g}", stop=f"{MODEL_FREE_STOP:.4g}", data=f"{name}.data",
+                                    outputs=" ".join(outputs))
+    finish(start(f"{name}.sp", deck, env), tag)
+    waves = read_wrdata(f"{name}.data")
     t = column(waves, "time")
     return {code: [frequency(t, column(waves, f"v(out{code}_{index})"), MODEL_FREE_FROM, MODEL_FREE_STOP)
                    for index in range(len(controls))]
@@ -511,20 +571,20 @@ def coverage_ranges(carriers):
     return {code: (min(values), max(values)) for code, values in carriers.items()}
 
 
-def coverage_figures(ranges):
-    return gap_overlap(ranges, *BAND)
+def coverage_figures(ranges, band=1):
+    return gap_overlap(ranges, *EDGES[band])
 
 
-def print_coverage(carriers, tag):
-    """The model's reach, gap and least overlap over every code, as the bench and records print them."""
+def print_coverage(carriers, tag, band=1):
+    """The model's reach, gap and least overlap over every code in one band."""
     ranges = coverage_ranges(carriers)
-    widest, least, pair = coverage_figures(ranges)
+    widest, least, pair = coverage_figures(ranges, band)
     low = min(low for low, _ in ranges.values())
     high = max(high for _, high in ranges.values())
-    print(f"{tag}: model codes reach {low / 1e9:.4f} to {high / 1e9:.4f} GHz, "
-          f"least overlap at codes {pair[0]}-{pair[1]}")
-    print(f"model_gap_mhz = {widest / 1e6:.3f}")
-    print(f"model_overlap_min_pct = {least:.2f}")
+    print(f"{tag}: band {band}, {EDGES[band][0] / 1e9:.2f} to {EDGES[band][1] / 1e9:.2f} GHz: model codes reach "
+          f"{low / 1e9:.4f} to {high / 1e9:.4f} GHz, least overlap at codes {pair[0]}-{pair[1]}")
+    print(f"model_gap_mhz{SUFFIX[band]} = {widest / 1e6:.3f}")
+    print(f"model_overlap_min_pct{SUFFIX[band]} = {least:.2f}")
 
 
 MODEL_TONE_DECK = """phase model: code 32 at VTUNE 0.6 V, aggressor {amplitude} V

@@ -8,12 +8,14 @@ module vco_phase(out, vtune, aggp, aggn);
     electrical x, y;
     branch (aggp, aggn) agg;
 
-    // bank code
+    // bank code, and band 1 or 2 (BAND low or high)
     parameter integer code = 32 from [0:63];
+    parameter integer band = 1 from [1:2];
 
-    // tank: C = C_fixed + bank steps + varactor, the varactor a quadratic about V_mid
+    // tank: C = C_fixed + band step in band 1 + bank steps + varactor, the varactor a quadratic about V_mid
     parameter real L = 3.0e-9 from (0:inf);
-    parameter real C_fixed = 0.3e-12 from (0:inf);
+    parameter real C_fixed = 0.27e-12 from (0:inf);
+    parameter real C_band = 28e-15 from [0:inf);
     parameter real C_bit0 = 1.4e-15 from [0:inf);
     parameter real C_bit1 = 2.8e-15 from [0:inf);
     parameter real C_bit2 = 5.6e-15 from [0:inf);
@@ -42,7 +44,7 @@ module vco_phase(out, vtune, aggp, aggn);
         C_bank = C_bit0 * (code % 2) + C_bit1 * ((code / 2) % 2) + C_bit2 * ((code / 4) % 2)
                + C_bit3 * ((code / 8) % 2) + C_bit4 * ((code / 16) % 2) + C_bit5 * ((code / 32) % 2);
         C_var = C_var1 * (V(vtune) - V_mid) + C_var2 * (V(vtune) - V_mid) * (V(vtune) - V_mid);
-        C = C_fixed + C_bank + C_var;
+        C = C_fixed + (band == 1 ? C_band : 0.0) + C_bank + C_var;
         f0 = 1.0 / (2.0 * `M_PI * sqrt(L * C));
 
         // aggressor coil, and the current its field injects across the tank
