@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Records from the phase-domain model: tuning curves at a corner, and lock range against aggressor level."""
+"""Records from the phase-domain model: tuning in both bands at a corner, and lock range against aggressor level."""
 
 import os
 import sys
@@ -22,18 +22,22 @@ OFFSET_PER_VOLT = 200e6
 def tuning(header, netlist, corner):
     tune, admittance, coil = pm.tank_blocks(header, netlist, TAG)
     model = pm.parameters(tune, admittance, coil)
-    print(f"{TAG}: tuning at {corner}, from the model with parameters from block runs at {corner}")
+    print(f"{TAG}: tuning at {corner} in both bands, from the model with parameters from block runs at {corner}")
     pm.print_parameters(model, tune, coil, TAG, "m_clover")
-    carriers = pm.model_tuning(model, pm.compile_model(os.getcwd()), TAG, CONTROLS)
+    env = pm.compile_model(os.getcwd())
+    carriers = {band: pm.model_tuning(model, env, TAG, CONTROLS, band) for band in pm.EDGES}
     with open("model_tuning.csv", "w") as handle:
-        handle.write("code," + ",".join(f"f_{control:.1f}v_hz" for control in CONTROLS) + "\n")
-        for code, values in carriers.items():
-            handle.write(f"{code}," + ",".join(f"{value:.6e}" for value in values) + "\n")
+        handle.write("band,code," + ",".join(f"f_{control:.1f}v_hz" for control in CONTROLS) + "\n")
+        for band, table in carriers.items():
+            for code, values in table.items():
+                handle.write(f"{band},{code}," + ",".join(f"{value:.6e}" for value in values) + "\n")
     print(f"{TAG}: model carriers of every code at VTUNE {', '.join(f'{c:.1f}' for c in CONTROLS)} V "
-          f"in model_tuning.csv")
-    for code in (0, 31, 32, 63):
-        print(f"{TAG}: model code {code}: {carriers[code][0] / 1e9:.4f} to {carriers[code][-1] / 1e9:.4f} GHz")
-    pm.print_coverage(carriers, TAG)
+          f"in both bands in model_tuning.csv")
+    for band, table in carriers.items():
+        for code in (0, 31, 32, 63):
+            print(f"{TAG}: band {band}, model code {code}: {table[code][0] / 1e9:.4f} to "
+                  f"{table[code][-1] / 1e9:.4f} GHz")
+        pm.print_coverage(table, TAG, band)
 
 
 def level(header, netlist, corner):
