@@ -39,6 +39,16 @@ def test_error_is_taken_on_both_sides():
     assert counter.figures(text)[1] == pytest.approx(0.375)
 
 
+def test_error_of_a_large_count_in_either_order():
+    # a band-2 tester count, past 2^16, whose error is the largest
+    line = ("case band2_top_tester: PASS ref_mhz=50.000 window=4095 carrier_ghz=6.020000 phase=0.19 min=61628 "
+            "max=61631 count=61630 exact=61629.050 error=0.950 done=1 pass=1 expect=1 unknown=0")
+    lines = read("good.log").splitlines()
+    cases, summary = lines[:-1], "counter_tb: 7 cases, 1 failed"
+    for order in (cases + [line], [line] + cases):
+        assert counter.figures("\n".join(order + [summary]))[1] == pytest.approx(0.95)
+
+
 def test_log_without_summary_fails():
     with pytest.raises(counter.BenchError, match="summary"):
         counter.figures(read("truncated.log"))
