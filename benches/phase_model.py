@@ -429,15 +429,15 @@ def parameters(tune, admittance, coil, coupling="m_clover"):
     omegas = 2 * math.pi * TANK_FREQUENCIES[1]
     steps = bit_steps({code: admittance[1][code][1][1] / omegas[1] for code in AC_CODES}, BITS)
     carrier = tune["frequency"][V_MID]
-    band, _ = band_step(inductance, carrier, admittance)
-    fixed -= sum(step for bit, step in enumerate(steps) if CODE >> bit & 1) + band
+    band_capacitor, _ = band_step(inductance, carrier, admittance)
+    fixed -= sum(step for bit, step in enumerate(steps) if CODE >> bit & 1) + band_capacitor
 
     # tank loss at the carrier, from the passive tank at code 32
     conductance = float(np.polyval(np.polyfit(TANK_FREQUENCIES[1], admittance[1][CODE][0], 2), carrier))
     if not conductance > 0:
         raise MeasureError(f"passive tank conductance {conductance:g} S at the carrier")
     quality = 2 * math.pi * carrier * capacitance(inductance, carrier) / conductance
-    model = {"L": inductance, "C_fixed": fixed, "C_band": band, "V_mid": V_MID, "C_var1": slope,
+    model = {"L": inductance, "C_fixed": fixed, "C_band": band_capacitor, "V_mid": V_MID, "C_var1": slope,
              "C_var2": curve, "Q": quality, "A": tune["amplitude"], "L_agg": coil["l_agg"], "M": coil[coupling]}
     for bit, step in enumerate(steps):
         model[f"C_bit{bit}"] = step
