@@ -759,6 +759,52 @@ The lock range against the aggressor's source level is 2.705, 5.410, 10.82,
 The model is linear by construction, so this record cannot show where the
 transistors leave Adler's law.
 
+## Second band
+
+**Band capacitor sizing.** The band capacitor replaces the fixed one: two
+7 x 7 um cap_cmim halves (74.6 fF each) and one NMOS switch in series across
+the tank, on with BAND low. Its switch is 37.5 um in 15 fingers, the bank
+unit's width per femtofarad, so both have the same series Q. A scratch .ac
+deck put one band capacitor and one bank unit across a tank held at 0.6 V,
+each side driven as the core drives it, and read C and G at 5.25 GHz
+(schematic):
+
+| corner | band cap on | on loss | off | off loss | step | unit on, Q |
+|---|---|---|---|---|---|---|
+| tt | 37.29 fF | 26.2 uS | 9.02 fF | 17.4 uS | 28.27 fF | 2.435 fF, 47.5 |
+| slow_hot | 40.93 fF | 43.9 uS | 9.41 fF | 13.3 uS | 31.52 fF | 2.663 fF, 30.7 |
+| fast | 33.62 fF | 21.5 uS | 8.64 fF | 16.7 uS | 24.98 fF | 2.206 fF |
+
+The on-state Q is 47.0 at tt and 30.8 at slow_hot, the bank unit's. A
+switch 1.7 times wider loses 15.0 uS at tt and 24.9 uS at slow_hot, but
+leaves 12.40 fF off, 3.4 fF more at band 2's top, about 40 MHz at fast, which
+the tank wiring could not give as well. We kept the narrow switch and carry
+its 44 uS at slow_hot (2.9% of the tank) in the start-up sizing of band 1.
+
+The plate pulls set most of the off capacitance. Pulls scaled from the bank
+unit (fifteen units' worth, PMOS 2.25/1 um) left 11.49 fF off and lost
+39.7 uS in band 2; with no PMOS pull the off state read 8.41 fF but has no
+defined level. BAND is static, and in a change to band 2 the NMOS pulls lift
+the plates to VDD - Vt within a nanosecond, so the PMOS pull only moves the
+last Vt: we took pulls of 0.75 um (NMOS 0.75/0.13, PMOS 0.75/1), which gave
+9.02 fF and 17.4 uS. The band change record below shows how fast that is.
+
+The inverters make BANDON (the switch's gate) from the pin and BANDOFF (the
+pulls' source) from BANDON, so the pin drives one small gate.
+
+**Band 2's top sets the wiring cut.** Before the core was redrawn, an interim
+netlist stood in for it: today's extraction with the fixed capacitor removed,
+the band capacitor from the schematic with 2 fF of plate wiring a side, and
+the tank's wiring to VSS halved and its cross term cut by 35%, 14.3 fF
+differential in all. The coverage bench on it (`signoff sim ... coverage
+--at band=1`, 2026-12-25) read band 2 from 5.089 to 6.004 GHz at tt and
+5.156 to 5.974 GHz at fast, and band 1 from 4.887 to 5.689 GHz at tt, each
+with no gap and at least 67% overlap. Band 2's top then has 24 MHz to spare
+at fast, and the core's differential capacitance at that top (code 0,
+VTUNE 1.0 V, BAND high) is 201.3 fF at tt, which the redrawn core must
+match. The whole bench on it at tt read 5.260 GHz, a count error of 0.25 and
+660 mVpp.
+
 ## CI time
 
 The clean-clone CI of commit 00cebcb took 48 minutes (2887 s) on 8 cores and
