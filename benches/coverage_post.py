@@ -14,6 +14,8 @@ from measure.wave import column, read_wrdata  # noqa: E402
 CODES = [0, 1, 2, 3, 4, 7, 8, 15, 16, 31, 32, 47, 48, 55, 56, 59, 60, 61, 62, 63]
 # Stretch each band must cover: band 1 with BAND low, band 2 with it high
 BANDS = {0: (5.10e9, 5.40e9), 1: (5.42e9, 5.90e9)}
+# band 1's, for the model and the sweep records
+BAND = BANDS[0]
 
 # Schedule of the deck: a lead, then each code for one period, VTUNE low for
 # the first half and high for the second. The reads start once the plates

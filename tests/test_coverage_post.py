@@ -15,13 +15,13 @@ VDD = 1.2
 STEP = 5e-12
 
 
-def carrier(code, control):
-    """A bank of 63 steps of 1.8 fF on 250 fF and a varactor of 4 fF, on 3 nH."""
-    capacitance = 250e-15 + 1.8e-15 * code + 4e-15 * (1.0 - control) / 0.8
+def carrier(code, control, fixed=250e-15):
+    """A bank of 63 steps of 1.8 fF on a fixed capacitance and a varactor of 4 fF, on 3 nH."""
+    capacitance = fixed + 1.8e-15 * code + 4e-15 * (1.0 - control) / 0.8
     return 1 / (2 * np.pi * np.sqrt(3e-9 * capacitance))
 
 
-def transient(path, grow=None, chirp=None):
+def transient(path, grow=None, chirp=None, fixed=250e-15):
     """Write coverage.data as the deck would, with an optional fault in one read.
 
     grow and chirp name a read by its index; that read's envelope then grows
@@ -37,7 +37,7 @@ def transient(path, grow=None, chirp=None):
         code[t >= start] = value
         control[t >= start] = 0.2
         control[t >= start + post.LOW_HALF] = 1.0
-    frequency = np.array([carrier(c, v) for c, v in zip(code, control)])
+    frequency = np.array([carrier(c, v, fixed) for c, v in zip(code, control)])
     amplitude = np.full_like(t, 0.8)
     if chirp is not None:
         start, stop_read = reads[chirp]
@@ -56,11 +56,19 @@ def transient(path, grow=None, chirp=None):
     np.savetxt(path, data, header=" ".join(names), comments=" ")
 
 
-def run(tmp_path, monkeypatch, capsys):
+def run(tmp_path, monkeypatch, capsys, band=None):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    if band is None:
+        monkeypatch.delenv("SIGNOFF_BAND", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_BAND", band)
     status = post.main()
     return status, capsys.readouterr().out
+
+
+def figure(out, name):
+    return float(out.split(f"{name} = ")[1].split()[0])
 
 
 def test_settled_run_passes(tmp_path, monkeypatch, capsys):
@@ -94,3 +102,41 @@ def test_missing_transient_fails(tmp_path, monkeypatch, capsys):
     status, out = run(tmp_path, monkeypatch, capsys)
     assert status == 1
     assert "no such waveform file" in out
+
+
+# Band 2: the same tank judged over 5.42 to 5.90 GHz. Its top, code 0 at
+# 1.0 V, reads 5.81 GHz, so band 1 is covered and band 2 misses its top.
+@pytest.mark.parametrize("band", ["1", "1.0"])
+def test_band2_top_edge(tmp_path, monkeypatch, capsys, band):
+    transient(tmp_path / "coverage.data")
+    status, out = run(tmp_path, monkeypatch, capsys)
+    assert status == 0, out
+    assert figure(out, "gap_mhz") == 0
+    status, out = run(tmp_path, monkeypatch, capsys, band=band)
+    assert status == 0, out
+    assert "band 2, 5.42 to 5.90 GHz" in out
+    assert figure(out, "gap_mhz") == pytest.approx((5.90e9 - carrier(0, 1.0)) / 1e6, abs=0.5)
+
+
+# A tank 90 fF lighter puts code 63 at 0.2 V at 5.52 GHz, above band 2's
+# bottom and far above band 1.
+def test_band2_bottom_edge(tmp_path, monkeypatch, capsys):
+    fixed = 160e-15
+    transient(tmp_path / "coverage.data", fixed=fixed)
+    status, out = run(tmp_path, monkeypatch, capsys, band="1")
+    assert status == 0, out
+    assert figure(out, "gap_mhz") == pytest.approx((carrier(63, 0.2, fixed) - 5.42e9) / 1e6, abs=0.5)
+    status, out = run(tmp_path, monkeypatch, capsys, band="0")
+    assert status == 0, out
+    assert figure(out, "gap_mhz") == pytest.approx(300, abs=0.01)
+
+
+@pytest.mark.parametrize("band, message", [("high", "is not a number"), ("", "is not a number"),
+                                           ("2", "neither 0 nor 1"), ("0.5", "neither 0 nor 1"),
+                                           ("nan", "neither 0 nor 1")])
+def test_garbled_band_fails(tmp_path, monkeypatch, capsys, band, message):
+    transient(tmp_path / "coverage.data")
+    status, out = run(tmp_path, monkeypatch, capsys, band=band)
+    assert status == 1
+    assert message in out
+    assert "gap_mhz" not in out
