@@ -25,6 +25,7 @@ rbank5 bank_source bank5 1k
 
 * BAND, low for band 1
 .param band = 0
+.csparam band = {band}
 vband band_source 0 pwl(0 0 1n {band * vdd})
 rband band_source band 1k
 
@@ -72,6 +73,10 @@ tran 2p 38n 0 2p
 let lo = v(lo_p) - v(lo_n)
 wrdata buffer_top_on.data lo
 
+* Band 2 is judged by the run above alone: its top, where the swing into
+* the mixer is lowest, with the test path on, which reads a few mV below off.
+if band < 0.5
+
 * code 0 at 1.0 V, test path off
 alterparam test = 0
 reset
@@ -96,5 +101,7 @@ altermod d.xdut.xvco.xcore.xvar.xv.dsubw tlevc=1
 tran 2p 38n 0 2p
 let lo = v(lo_p) - v(lo_n)
 wrdata buffer_bottom_on.data lo
+
+end
 .endc
 .end

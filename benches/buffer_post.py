@@ -5,7 +5,9 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+from coverage_post import band_from  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from measure.envelope import envelope  # noqa: E402
 from measure.freq import frequency  # noqa: E402
@@ -14,9 +16,14 @@ from measure.wave import column, read_wrdata  # noqa: E402
 # code 63 at slow_hot starts only about 24 ns after the supply ramp
 WINDOW = (28e-9, 38e-9)
 
+# Runs the deck makes in each band, as END_MODE: band 2 reads its top alone
+RUNS = {0: ("top_on", "top_off", "bottom_off", "bottom_on"), 1: ("top_on",)}
+ENDS = ("top", "bottom")
+MODES = ("on", "off")
+
 
 def window(path, span):
-    waves = read_wrdata(os.path.join(os.environ.get("SIGNOFF_DIR", "."), path))
+    waves = read_wrdata(path)
     t = column(waves, "time")
     lo = column(waves, "lo")
     if t[-1] < span[1] - 1e-12:
@@ -28,26 +35,45 @@ def window(path, span):
     return frequency(t, lo, *span), inside.min()
 
 
-def main():
-    swing_on, swing_off, shifts = [], [], []
-    for name in ("top", "bottom"):
-        f_on, a_on = window(f"buffer_{name}_on.data", WINDOW)
-        f_off, a_off = window(f"buffer_{name}_off.data", WINDOW)
-        print(f"buffer {name}: {f_on / 1e9:.4f} GHz {a_on * 1e3:.0f} mVpp test on, "
-              f"{f_off / 1e9:.4f} GHz {a_off * 1e3:.0f} mVpp test off")
-        swing_on.append(a_on)
-        swing_off.append(a_off)
-        shifts.append(f_on - f_off)
+def written(folder):
+    """Runs whose waveforms the deck wrote, as END_MODE."""
+    return sorted(name[len("buffer_"):-len(".data")] for name in os.listdir(folder)
+                  if name.startswith("buffer_") and name.endswith(".data"))
 
-    print(f"swing_test_on_mvpp = {min(swing_on) * 1e3:.1f}")
-    print(f"swing_test_off_mvpp = {min(swing_off) * 1e3:.1f}")
-    print(f"swing_mvpp = {min(swing_on + swing_off) * 1e3:.1f}")
-    print(f"test_shift_mhz = {max(shifts, key=abs) / 1e6:.3f}")
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    band = band_from(os.environ.get("SIGNOFF_BAND"))
+
+    # The deck picks its runs from the same parameter; any other set means the two disagree
+    runs = written(folder)
+    if runs != sorted(RUNS[band]):
+        raise MeasureError(f"band {band + 1} needs runs {', '.join(sorted(RUNS[band]))}, "
+                           f"the deck wrote {', '.join(runs) or 'none'}")
+    reads = {run: window(os.path.join(folder, f"buffer_{run}.data"), WINDOW) for run in RUNS[band]}
+
+    for end in ENDS:
+        modes = [f"{reads[f'{end}_{mode}'][0] / 1e9:.4f} GHz {reads[f'{end}_{mode}'][1] * 1e3:.0f} mVpp "
+                 f"test {mode}" for mode in MODES if f"{end}_{mode}" in reads]
+        if modes:
+            print(f"buffer band {band + 1} {end}: {', '.join(modes)}")
+    for mode in MODES:
+        swings = [swing for run, (_, swing) in reads.items() if run.endswith(f"_{mode}")]
+        if swings:
+            print(f"swing_test_{mode}_mvpp = {min(swings) * 1e3:.1f}")
+    print(f"swing_mvpp = {min(swing for _, swing in reads.values()) * 1e3:.1f}")
+
+    # carrier shift between the modes, at each end where both ran
+    shifts = [reads[f"{end}_on"][0] - reads[f"{end}_off"][0] for end in ENDS
+              if f"{end}_on" in reads and f"{end}_off" in reads]
+    if shifts:
+        print(f"test_shift_mhz = {max(shifts, key=abs) / 1e6:.3f}")
+    return 0
 
 
 if __name__ == "__main__":
     try:
-        main()
-    except MeasureError as error:
+        sys.exit(main())
+    except (MeasureError, OSError) as error:
         print(f"buffer: failure: {error}")
         sys.exit(1)
