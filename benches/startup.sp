@@ -60,7 +60,8 @@ xw_vbn vbn 0 cparasitic c=60f
 * The core's own noise across the tank. A .noise run of this circuit at slow,
 * at its operating point, refers 9.6 pA/rtHz to a current across the tank at
 * 5.2 GHz. Gaussian steps of 20 ps then need sigma = 9.6p / sqrt(2 x 20p) = 1.52 uA
-* (their sinc^2 roll-off is 0.96 at 5.2 GHz).
+* (their sinc^2 roll-off is 0.96 at 5.2 GHz, and still 0.96 at 5.45 GHz, where
+* band 2 runs at slow).
 inoise tankn tankp trrandom(2 20p 0 1.52u)
 
 .save v(tankp) v(tankn)
