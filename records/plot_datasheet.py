@@ -27,7 +27,7 @@ from measure.envelope import envelope  # noqa: E402
 from measure.spur import spectrum  # noqa: E402
 from measure.wave import column, read_wrdata  # noqa: E402
 from phase_model import AGG_AMP, logged  # noqa: E402
-import pulling  # noqa: E402
+import pulling as pulling_bench  # noqa: E402
 
 BAND = (5.15, 5.35)
 COLOURS = {"slow": "tab:blue", "slow_hot": "tab:purple", "tt": "tab:green", "fast": "tab:red"}
@@ -67,9 +67,9 @@ def startup(axes, folders):
 
 
 def pulling(axes, folders):
-    columns = read_wrdata(need(os.path.join(folders[0], pulling.pulled_data(1))))
+    columns = read_wrdata(need(os.path.join(folders[0], pulling_bench.pulled_data(1))))
     t = column(columns, "time")
-    keep = t >= pulling.SETTLE
+    keep = t >= pulling_bench.SETTLE
     for coil, colour in (("loop", "tab:red"), ("clover", "tab:blue")):
         freqs, magnitude = spectrum(t[keep], column(columns, f"lo_{coil}")[keep])
         carrier = np.argmax(magnitude)
