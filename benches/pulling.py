@@ -24,7 +24,7 @@ COILS = ("clover", "loop")
 AGG_AMP = 0.1
 OFFSET = 20e6
 
-# Free run: the carrier is read once the off bank plates have mostly settled
+# Free run, and the window its carrier is read over
 FREE_STOP = 40e-9
 FREE_FROM = 25e-9
 
