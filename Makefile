@@ -20,7 +20,7 @@ OWN_NETLIST := build/extracted/vco_core_own.spice
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/vco_core.py layout/pair.py layout/bank.py layout/header.py layout/kit.py
+$(LAYOUT): layout/vco_core.py layout/pair.py layout/band.py layout/bank.py layout/header.py layout/kit.py
 	$(PYTHON) layout/vco_core.py $@
 
 # the layout's picture in doc/, generated, and committed with its generator

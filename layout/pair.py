@@ -1,10 +1,11 @@
-"""The cross-coupled pairs, their gate coupling and bias, the fixed capacitors and the varactor."""
+"""The cross-coupled pairs, their gate coupling and bias, the band capacitor and the varactor."""
 
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
+import band  # noqa: E402
 import kit  # noqa: E402
 
 PITCH = 0.51          # gate pitch of the PCells at l = 0.13 um
@@ -95,8 +96,6 @@ def interdigitated(cell, model, units, finger, y0, nets):
 # heights of the parts, from the bottom of the block
 VGP_LINE = (0.2, 0.6)
 VARACTOR = 1.0
-FIXED = (5.6, 12.0)       # XCF1 and XCF2 MIM bottoms, stacked
-FIXED_SIZE = 2.9
 NMOS_Y = 19.0
 PMOS_Y = 25.6
 COUPLING = (6.0, 8.0)     # XCN and XCP MIM bottom and size
@@ -128,18 +127,8 @@ def draw(layout):
     kit.cuts(cell, "Metal1", -0.3, tune[0], 0.3, tune[1])
     kit.rect(cell, "Metal2", -0.3, tune[0], EDGE, tune[1])
 
-    # fixed capacitors, XCF1 (top plate TANKP) left and XCF2 (top plate TANKN) right,
-    # each bottom plate carried across on Metal5 to the other side
-    fixed = kit.device(layout, "cmim", w=f"{FIXED_SIZE}u", l=f"{FIXED_SIZE}u")
-    for sign, bottom in ((-1, FIXED[0]), (1, FIXED[1])):
-        left = sign * 7.0 - FIXED_SIZE / 2
-        kit.place(cell, fixed, left, bottom)
-        inner = -sign * 4.5
-        outer = -sign * 9.5
-        plate_edge = left + (FIXED_SIZE + 0.6 if sign < 0 else -0.6)
-        strip = (bottom + FIXED_SIZE / 2 - 0.9, bottom + FIXED_SIZE / 2 + 0.9)
-        kit.rect(cell, "Metal5", plate_edge, strip[0], outer, strip[1])
-        kit.cuts(cell, "Metal5", inner, strip[0], outer, strip[1])
+    # band capacitor in the halves' place under the tank bars
+    band_pins = band.draw(layout, cell)
 
     # pairs
     nmos_x0, nmos_lines, nmos_a, nmos_b = interdigitated(cell, "nmos", NMOS_UNITS, NMOS_FINGER, NMOS_Y, None)
@@ -161,9 +150,12 @@ def draw(layout):
     kit.rect(cell, "Metal1", nmos_a[0], nmos_a[1], 8.3, nmos_a[3])
     kit.cuts(cell, "Metal1", 6.7, nmos_a[1] - 0.02, 8.3, nmos_a[3] + 0.02)
 
-    # NMOS sources: the VSS rail, with a tie at each end of the row
+    # NMOS sources: the VSS rail, with a tie at each end of the row, and the band capacitor's VSS up to it
     source = nmos_lines["source"]
     kit.rect(cell, "Metal2", -VSS_RAIL, source[0], VSS_RAIL, source[1])
+    _, x1, drop, x2, _ = band_pins.pop("VSS_DROP")[0]
+    kit.rect(cell, "Metal3", x1, drop - 0.15, x2, 0.5 * sum(source) + 0.15)
+    band.via(cell, "Via2", 0.5 * (x1 + x2), 0.5 * sum(source))
     tap = kit.device(layout, "ptap1", w="1u", l=f"{NMOS_FINGER}u")
     for sign in (-1, 1):
         kit.place(cell, tap, sign * 10.5 - 0.5, NMOS_Y)
@@ -225,6 +217,8 @@ def draw(layout):
         "VGP": [("Metal2", EDGE - 0.5, VGP_LINE[0], EDGE, VGP_LINE[1])],
         "VTUNE": [("Metal2", EDGE - 0.5, tune[0], EDGE, tune[1])],
     }
+    pins["VSS"] += band_pins.pop("VSS", [])
+    pins.update(band_pins)
     return cell, pins
 
 

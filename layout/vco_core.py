@@ -1,4 +1,4 @@
-"""vco_core: the pair, header, varactor and bank as one drawn cell."""
+"""vco_core: the pair, header, varactor, bank and band capacitor as one drawn cell."""
 
 import os
 import sys
@@ -24,7 +24,7 @@ TRUNK = {"TANKP": (-8.0, -5.0), "TANKN": (5.0, 8.0)}
 STRAPS = {"VDD": (56.35, 57.45), "VSS": (57.95, 59.0)}
 VTOP = (52.0, 56.0)
 
-PORTS = ["TANKP", "TANKN", "VTUNE", "BANK0", "BANK1", "BANK2", "BANK3", "BANK4", "BANK5",
+PORTS = ["TANKP", "TANKN", "VTUNE", "BANK0", "BANK1", "BANK2", "BANK3", "BANK4", "BANK5", "BAND",
          "TRIM0", "TRIM1", "TRIM2", "TRIM3", "VBP", "VGP", "VDD", "VSS"]
 
 
@@ -106,7 +106,7 @@ def draw():
         kit.label(core, "TopMetal2", net, 0.5 * (x1 + x2), top - 2.0)
 
     # signal ports out to the nearest edge on Metal2
-    for net in ("VTUNE", "VGP", "VBP", "BANK0", "BANK1", "BANK2", "BANK3", "BANK4", "BANK5",
+    for net in ("VTUNE", "VGP", "VBP", "BANK0", "BANK1", "BANK2", "BANK3", "BANK4", "BANK5", "BAND",
                 "TRIM0", "TRIM1", "TRIM2", "TRIM3"):
         layer, x1, y1, x2, y2 = pins[net][0]
         if x1 <= AXIS - 47:
