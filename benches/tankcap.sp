@@ -2,7 +2,8 @@ kultank core capacitance by bank code, from the differential admittance at 5.25 
 
 * The core with its bias at the operating point, VTUNE 0.6 V, TRIM 8 and no
 * coil or loads, so the figures are the core's own. Each code's capacitance
-* is Im(Y) / omega across TANKP and TANKN.
+* is Im(Y) / omega across TANKP and TANKN. The bands' tops (code 0 at
+* VTUNE 1.0 V) are read at the same frequency.
 
 .options sparse
 
@@ -71,6 +72,22 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   ac lin 1 5.25e9 5.25e9
   let femto = imag(1 / (v(tankp) - v(tankn))) / (2 * pi * 5.25e9) * 1e15
   echo "c_code_$code = $&femto"
+end
+
+* band tops: code 0 and VTUNE 1.0 V, BAND high (band 2) then low (band 1)
+alter vbank0 dc = 0
+alter vbank1 dc = 0
+alter vbank2 dc = 0
+alter vbank3 dc = 0
+alter vbank4 dc = 0
+alter vbank5 dc = 0
+alter vtune dc = 1.0
+foreach level 1 0
+  alter vband dc = $level * supply
+  op
+  ac lin 1 5.25e9 5.25e9
+  let femto = imag(1 / (v(tankp) - v(tankn))) / (2 * pi * 5.25e9) * 1e15
+  echo "c_top_band_$level = $&femto"
 end
 .endc
 .end
