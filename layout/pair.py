@@ -17,9 +17,24 @@ NMOS_UNITS = 10       # two fingers each, alternating XMN1 and XMN2
 PMOS_FINGER = 2.5
 PMOS_UNITS = 8
 
-# Metal2 lines over a row, drain A, source, drain B: the space beside a wide line
-LINE_SPACE = 0.28
+# Metal2 lines over a row: drain A at the bottom, source in the middle, drain B at the top.
+# The drains' lines are narrow and held well away from the source line, since
+# their coupling to it is tank capacitance to ground.
+LINES = {"nmos": (0.6, 1.0), "pmos": (0.5, 0.6)}   # drain and source line widths
 LINE_EDGE = 0.05
+CONTACT = 0.16
+CONTACT_PITCH = 0.34
+
+
+def bare(layout, device):
+    """A copy of a PCell without its Metal1 and contacts, which the row draws itself."""
+    cell = layout.create_cell(f"{device.name}_bare")
+    dropped = {kit.LAYERS["Metal1"], kit.LAYERS["Cont"], (8, 2)}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) not in dropped:
+            cell.shapes(index).insert(kit.db.Region(device.begin_shapes_rec(index)))
+    return cell
 
 
 def strip_x(x0, index):
@@ -36,27 +51,35 @@ def interdigitated(cell, model, units, finger, y0, nets):
     """
     layout = cell.layout()
     fingers = 2 * units + 2
-    device = kit.device(layout, model, w=f"{finger * fingers:.4g}u", l="0.13u", ng=fingers)
+    device = bare(layout, kit.device(layout, model, w=f"{finger * fingers:.4g}u", l="0.13u", ng=fingers))
     width = PITCH * fingers + 0.30
     x0 = -width / 2
     kit.place(cell, device, x0, y0)
     top = y0 + finger
-    lines = {}
-    line = (finger - 2 * LINE_EDGE - 2 * LINE_SPACE) / 3
-    for number, key in enumerate(("drain_a", "source", "drain_b")):
-        y1 = y0 + LINE_EDGE + number * (line + LINE_SPACE)
-        y2 = y1 + line
-        lines[key] = (y1, y2)
+    drain, source = LINES[model]
+    middle = y0 + finger / 2
+    lines = {"drain_a": (y0 + LINE_EDGE, y0 + LINE_EDGE + drain),
+             "source": (middle - source / 2, middle + source / 2),
+             "drain_b": (top - LINE_EDGE - drain, top - LINE_EDGE)}
+    for y1, y2 in lines.values():
         kit.rect(cell, "Metal2", strip_x(x0, 0) - PAD, y1, strip_x(x0, fingers) + PAD, y2)
 
-    # sources and outer strips on the source line, drains on their own
+    # Sources and outer strips on the source line, drains on their own. Each
+    # strip is contacted only under its own line, so no drain's Metal1 runs
+    # beside a source's.
     for index in range(fingers + 1):
         if index % 2 or index in (0, fingers):
             key = "source"
         else:
             key = "drain_a" if (index // 2 - 1) % 2 == 0 else "drain_b"
         centre = strip_x(x0, index)
-        kit.cuts(cell, "Metal1", centre - PAD, *lines[key][:1], centre + PAD, lines[key][1])
+        low, high = lines[key]
+        kit.cuts(cell, "Metal1", centre - PAD, low, centre + PAD, high)
+        count = int((high - low - 0.1 + CONTACT_PITCH - CONTACT) / CONTACT_PITCH + 1e-9)
+        first = 0.5 * (low + high) - 0.5 * (count * CONTACT_PITCH - (CONTACT_PITCH - CONTACT))
+        for number in range(count):
+            y = first + number * CONTACT_PITCH
+            kit.rect(cell, "Cont", centre - CONTACT / 2, y, centre + CONTACT / 2, y + CONTACT)
 
     # gate bridges, A above and B below
     bars = {"gate_a": [], "gate_b": []}
@@ -88,8 +111,8 @@ def interdigitated(cell, model, units, finger, y0, nets):
         kit.rect(cell, "Cont", poly - 0.08, pad_low + 0.05, poly + 0.08, pad_high - 0.05)
         kit.rect(cell, "Metal1", poly - 0.18, pad_low, poly + 0.18, pad_high)
         outer = strip_x(x0, strip)
-        kit.rect(cell, "Metal1", outer - 0.08, min(pad_low, top if strip == 0 else y0),
-                 outer + 0.08, max(pad_high, top if strip == 0 else y0))
+        kit.rect(cell, "Metal1", outer - 0.08, min(pad_low, lines["source"][0]),
+                 outer + 0.08, max(pad_high, lines["source"][1]))
     return x0, lines, gate_a, gate_b
 
 
