@@ -37,11 +37,22 @@ def bare(layout, device):
     return cell
 
 
+def drain_tap(cell, x1, x2, top):
+    """A drain line up to its tank bar: two cuts of each via and one TopVia1 on a Metal5 pad under the bar."""
+    bottom = top - TAP_HEIGHT
+    for layer in ("Metal2", "Metal3", "Metal4"):
+        kit.cuts(cell, layer, x1, bottom, x2, top)
+    middle = 0.5 * (bottom + top)
+    x = 0.5 * (x1 + x2)
+    kit.rect(cell, "TopVia1", x - 0.21, middle - 0.21, x + 0.21, middle + 0.21)
+    kit.rect(cell, "Metal5", x1, middle - 0.31, x2, middle + 0.31)
+
+
 def strip_x(x0, index):
     return x0 + STRIP + PITCH * index
 
 
-def interdigitated(cell, model, units, finger, y0, nets):
+def interdigitated(cell, model, units, finger, y0, nets, cross_coupled=False):
     """A row of two-finger units sharing their drains, alternating A and B, a dummy at each end.
 
     nets holds drain_a, drain_b, gate_a, gate_b and source. Gates of A are
@@ -101,6 +112,14 @@ def interdigitated(cell, model, units, finger, y0, nets):
     gate_b = (min(bars["gate_b"]) - 0.18, y0 - 0.46, max(bars["gate_b"]) + 0.18, y0 - 0.2)
     kit.rect(cell, "Metal1", *gate_a)
     kit.rect(cell, "Metal1", *gate_b)
+    if cross_coupled:
+        # Each gate bar is the net of the drain line beside it, so the line is widened over
+        # the bar and tied to it all along: the bar then adds no edge of its own.
+        for bar, line, side in ((gate_a, lines["drain_b"], 1), (gate_b, lines["drain_a"], -1)):
+            low, high = (bar[1] - 0.015, bar[3] + 0.015)
+            kit.cuts(cell, "Metal1", bar[0], low, bar[2], high)
+            span = (line[1], high) if side > 0 else (low, line[0])
+            kit.rect(cell, "Metal2", bar[0], span[0], bar[2], span[1])
 
     # dummies, tied to the outer strips: the left one contacted above, the right one below
     for finger_index, strip, y1, y2 in ((0, 0, top + 0.07, top + 0.48),
@@ -127,6 +146,10 @@ RHIGH_X = 23.5
 GATE_ROUTE = 12.4         # inner edge of the Metal3 routes from the MIM bottom plates
 VSS_RAIL = 58.0
 VTOP_PAD = (52.0, 56.0)
+WELL_DROP = (-5.5, -5.0)
+BAR = (5.5, 7.5)          # tank bars on TopMetal1 under the trunks, from the axis
+TAP_X = (5.77, 7.23)      # drain lines' via stacks up to the tank bars
+TAP_HEIGHT = 0.77  # VTOP from the PMOS well tap down to the source line
 EDGE = 50.0
 
 
@@ -142,36 +165,29 @@ def draw(layout):
     # G1 and G2 bars land at |x| 5.115 to 5.375, y 0.59 to 2.5 above the varactor's bottom
     gate_low, gate_high = VARACTOR + 0.59, VARACTOR + 1.89
     for sign in (-1, 1):
-        kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * 8.5, gate_high)
-        kit.stack(cell, "Metal1", "TopMetal1", sign * 6.0, gate_low, sign * 8.5, gate_high)
+        kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * BAR[1], gate_high)
+        kit.stack(cell, "Metal1", "TopMetal1", sign * 6.0, gate_low, sign * BAR[1], gate_high)
     # well contact at the varactor's top, out to the edge as VTUNE
     tune = (VARACTOR + 2.72, VARACTOR + 3.01)
     kit.rect(cell, "Metal1", -0.48, VARACTOR + 2.76, 0.48, tune[1])
     kit.cuts(cell, "Metal1", -0.3, tune[0], 0.3, tune[1])
-    kit.rect(cell, "Metal2", -0.3, tune[0], EDGE, tune[1])
+    kit.rect(cell, "Metal2", -EDGE, tune[0], 0.3, tune[1])
 
     # band capacitor in the halves' place under the tank bars
     band_pins = band.draw(layout, cell)
 
     # pairs
-    nmos_x0, nmos_lines, nmos_a, nmos_b = interdigitated(cell, "nmos", NMOS_UNITS, NMOS_FINGER, NMOS_Y, None)
+    nmos_x0, nmos_lines, nmos_a, nmos_b = interdigitated(cell, "nmos", NMOS_UNITS, NMOS_FINGER, NMOS_Y, None, True)
     pmos_x0, pmos_lines, pmos_a, pmos_b = interdigitated(cell, "pmos", PMOS_UNITS, PMOS_FINGER, PMOS_Y, None)
     for x0, lines, gate_a, gate_b, top in ((nmos_x0, nmos_lines, nmos_a, nmos_b, NMOS_Y + NMOS_FINGER),
                                           (pmos_x0, pmos_lines, pmos_a, pmos_b, PMOS_Y + PMOS_FINGER)):
         # drain A and the bridge bar of B are TANKP, on the left; the rest mirrored
         low = lines["drain_a"]
-        kit.rect(cell, "Metal2", -8.5, low[0], x0 + 0.2, low[1])
-        stack_a = (min(gate_b[1] - 0.34, low[1] - 1.3), low[1])
-        kit.stack(cell, "Metal2", "TopMetal1", -8.5, stack_a[0], -6.5, stack_a[1])
+        kit.rect(cell, "Metal2", -TAP_X[1], low[0], x0 + 0.2, low[1])
+        drain_tap(cell, -TAP_X[1], -TAP_X[0], low[1])
         high = lines["drain_b"]
-        kit.rect(cell, "Metal2", -x0 - 0.2, high[0], 8.5, high[1])
-        stack_b = (high[0], max(gate_a[3] + 0.34, high[0] + 1.3))
-        kit.stack(cell, "Metal2", "TopMetal1", 6.5, stack_b[0], 8.5, stack_b[1])
-    # NMOS gates: B bar (TANKP) left into the TANKP stack, A bar (TANKN) right
-    kit.rect(cell, "Metal1", -8.3, nmos_b[1], nmos_b[2], nmos_b[3])
-    kit.cuts(cell, "Metal1", -8.3, nmos_b[1] - 0.02, -6.7, nmos_b[3] + 0.02)
-    kit.rect(cell, "Metal1", nmos_a[0], nmos_a[1], 8.3, nmos_a[3])
-    kit.cuts(cell, "Metal1", 6.7, nmos_a[1] - 0.02, 8.3, nmos_a[3] + 0.02)
+        kit.rect(cell, "Metal2", -x0 - 0.2, high[0], TAP_X[1], high[1])
+        drain_tap(cell, TAP_X[0], TAP_X[1], high[0] + TAP_HEIGHT)
 
     # NMOS sources: the VSS rail, with a tie at each end of the row, and the band capacitor's VSS up to it
     source = nmos_lines["source"]
@@ -191,8 +207,11 @@ def draw(layout):
     kit.place(cell, well_tap, -6.0, top + 0.9)
     kit.stack(cell, "Metal1", "Metal3", -2.7, top + 0.93, 2.7, top + 1.87)
     vtop = pmos_lines["source"]
-    kit.rect(cell, "Metal3", -2.7, vtop[0], 2.7, top + 1.87)
-    kit.cuts(cell, "Metal2", -2.7, vtop[0], 2.7, vtop[1])
+    # The well tap meets the source line beside the row, not over it, where it would
+    # cover the TANKN drain line alone.
+    kit.rect(cell, "Metal3", WELL_DROP[0], top + 0.93, 2.7, top + 1.87)
+    kit.rect(cell, "Metal3", WELL_DROP[0], vtop[0], WELL_DROP[1], top + 1.87)
+    kit.cuts(cell, "Metal2", WELL_DROP[0], vtop[0], WELL_DROP[1], vtop[1])
     pad = (vtop[0] - 0.55, vtop[1] + 0.55)
     for sign in (-1, 1):
         kit.rect(cell, "Metal2", 0, vtop[0], sign * VTOP_PAD[1], vtop[1])
@@ -229,16 +248,16 @@ def draw(layout):
     # tank bars on TopMetal1 under the trunks, and straps out to the coupling capacitors
     plane_top = top + 0.9
     for sign in (-1, 1):
-        kit.rect(cell, "TopMetal1", sign * 9.0, VARACTOR + 0.3, sign * 4.0, plane_top)
-        kit.rect(cell, "TopMetal1", sign * 9.0, COUPLING[0] + 5.5, sign * (COUPLING_X + 1.0), COUPLING[0] + 7.5)
+        kit.rect(cell, "TopMetal1", sign * BAR[0], VARACTOR + 0.3, sign * BAR[1], plane_top)
+        kit.rect(cell, "TopMetal1", sign * BAR[0], COUPLING[0] + 5.5, sign * (COUPLING_X + 1.0), COUPLING[0] + 7.5)
     pins = {
-        "TANKP": [("TopMetal1", -9.0, VARACTOR + 0.3, -4.0, plane_top)],
-        "TANKN": [("TopMetal1", 4.0, VARACTOR + 0.3, 9.0, plane_top)],
+        "TANKP": [("TopMetal1", -BAR[1], VARACTOR + 0.3, -BAR[0], plane_top)],
+        "TANKN": [("TopMetal1", BAR[0], VARACTOR + 0.3, BAR[1], plane_top)],
         "VSS": [("Metal2", -VSS_RAIL, source[0], VSS_RAIL, source[1])],
         "VTOP": [("TopMetal1", -VTOP_PAD[1], pad[0], -VTOP_PAD[0], pad[1]),
                  ("TopMetal1", VTOP_PAD[0], pad[0], VTOP_PAD[1], pad[1])],
         "VGP": [("Metal2", EDGE - 0.5, VGP_LINE[0], EDGE, VGP_LINE[1])],
-        "VTUNE": [("Metal2", EDGE - 0.5, tune[0], EDGE, tune[1])],
+        "VTUNE": [("Metal2", -EDGE, tune[0], -EDGE + 0.5, tune[1])],
     }
     pins["VSS"] += band_pins.pop("VSS", [])
     pins.update(band_pins)

@@ -17,7 +17,7 @@ GAP = 1.5         # between blocks
 MARGIN = 2.0      # ring to blocks
 
 # tank trunks on TopMetal2, from the coil's ports at the top edge
-TRUNK = {"TANKP": (-8.0, -5.0), "TANKN": (5.0, 8.0)}
+TRUNK = {"TANKP": (-7.5, -5.5), "TANKN": (5.5, 7.5)}
 
 # supply straps on Metal3 and VTOP straps on TopMetal1, both sides; the
 # supply straps sit outside the VTOP column, whose pads stack through Metal3
