@@ -47,6 +47,8 @@ iprobe tankn tankp dc 0 ac 1
 .csparam supply = {vdd}
 
 .control
+* Carries are hundredths of a percent of the total: print ten digits, not echo's six.
+set numdgt=10
 * varicap well diode: NaN above about 50 C, see the coverage bench
 altermod d.xcore.xvar.xv.dsubw tlevc=1
 foreach code 0 1 2 3 4 7 8 15 16 31 32 63
@@ -71,7 +73,8 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 63
   op
   ac lin 1 5.25e9 5.25e9
   let femto = imag(1 / (v(tankp) - v(tankn))) / (2 * pi * 5.25e9) * 1e15
-  echo "c_code_$code = $&femto"
+  let c_code_{$code} = femto
+  print c_code_{$code}
 end
 
 * band tops: code 0 and VTUNE 1.0 V, BAND high (band 2) then low (band 1)
@@ -87,7 +90,8 @@ foreach level 1 0
   op
   ac lin 1 5.25e9 5.25e9
   let femto = imag(1 / (v(tankp) - v(tankn))) / (2 * pi * 5.25e9) * 1e15
-  echo "c_top_band_$level = $&femto"
+  let c_top_band_{$level} = femto
+  print c_top_band_{$level}
 end
 .endc
 .end
