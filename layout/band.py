@@ -24,9 +24,9 @@ PULL_P = (0.75, 1.0)              # XQP, XQN
 INVERTER_N = (1.0, 0.13)          # XIN1, XIN2
 INVERTER_P = (2.0, 0.13)          # XIP1, XIP2
 
-# halves: inner MIM edge from the axis and MIM bottom; the Metal5 plate reaches 0.6 um further
+# halves: inner MIM edge from the axis; the Metal5 plate reaches 0.6 um further
 MIM_INNER = 3.5
-MIM_Y = 5.2
+FLOOR = 0.95                      # varactor's top to the MIM bottom
 PLATE_RIM = 0.6
 
 # switch: strips contacted 0.25 um in from the Activ edge, gates joined by a spine on each side
@@ -256,13 +256,14 @@ def row(layout, cell, bottom, switch_top, spine_y):
     }
 
 
-def draw(layout, cell):
-    """The band capacitor into the pair block's cell; returns its pins."""
+def draw(layout, cell, floor):
+    """The band capacitor into the pair block's cell, above floor; returns its pins."""
+    mim_y = floor + FLOOR
     cap = kit.device(layout, "cmim", w=f"{MIM:g}u", l=f"{MIM:g}u")
     for sign in (-1, 1):
-        kit.place(cell, cap, -MIM_INNER - MIM if sign < 0 else MIM_INNER, MIM_Y)
+        kit.place(cell, cap, -MIM_INNER - MIM if sign < 0 else MIM_INNER, mim_y)
 
     height = PITCH * SWITCH[2] + 0.3
-    bottom = MIM_Y + MIM / 2 - height / 2
+    bottom = mim_y + MIM / 2 - height / 2
     top, spine_y = switch(layout, cell, bottom)
     return row(layout, cell, top + ROW_GAP, top, spine_y)

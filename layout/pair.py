@@ -138,8 +138,9 @@ def interdigitated(cell, model, units, finger, y0, nets, cross_coupled=False):
 # heights of the parts, from the bottom of the block
 VGP_LINE = (0.2, 0.6)
 VARACTOR = 1.0
-NMOS_Y = 19.0
-PMOS_Y = 25.6
+VARICAP_GAP = 1.02       # between the two varicap cells, for 1.5 um between their nBuLay
+NMOS_Y = 19.6
+PMOS_Y = 26.2
 COUPLING = (6.0, 8.0)     # XCN and XCP MIM bottom and size
 COUPLING_X = 13.0         # inner edge of their MIMs
 RHIGH_X = 23.5
@@ -156,25 +157,34 @@ EDGE = 50.0
 def draw(layout):
     cell = layout.create_cell("pair")
 
-    # varactor across the axis, G1 on the TANKP side
-    varactor = kit.device(layout, "SVaricap", w="9.74u", l="0.3u", Nx=2)
+    # Varactor as two one-finger cells across the axis, G1 on the TANKP side, the upper
+    # one mirrored so that their wells' contacts face each other. One two-finger cell
+    # puts three G1 straps beside G2 straps, two cells only two: about 1 fF less across.
+    varactor = kit.device(layout, "SVaricap", w="9.74u", l="0.3u", Nx=1)
     box = varactor.dbbox()
     middle = 0.5 * (box.bottom + box.top)
-    cell.insert(kit.db.CellInstArray(varactor.cell_index(),
-                                     kit.db.Trans(3, False, kit.um(-middle), kit.um(VARACTOR + box.right))))
-    # G1 and G2 bars land at |x| 5.115 to 5.375, y 0.59 to 2.5 above the varactor's bottom
-    gate_low, gate_high = VARACTOR + 0.59, VARACTOR + 1.89
-    for sign in (-1, 1):
-        kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * BAR[1], gate_high)
-        kit.stack(cell, "Metal1", "TopMetal1", sign * 6.0, gate_low, sign * BAR[1], gate_high)
-    # well contact at the varactor's top, out to the edge as VTUNE
-    tune = (VARACTOR + 2.72, VARACTOR + 3.01)
-    kit.rect(cell, "Metal1", -0.48, VARACTOR + 2.76, 0.48, tune[1])
+    upper = VARACTOR + box.right + VARICAP_GAP
+    for trans in (kit.db.Trans(3, False, kit.um(-middle), kit.um(VARACTOR + box.right)),
+                  kit.db.Trans(1, True, kit.um(-middle), kit.um(upper))):
+        cell.insert(kit.db.CellInstArray(varactor.cell_index(), trans))
+
+    # G1 and G2 bars land at |x| 5.115 to 5.375, 0.59 to 1.4 um in from each cell's well contact side
+    for gate_low, gate_high in ((VARACTOR + box.right - 1.56, VARACTOR + box.right - 0.75),
+                                (upper + 0.75, upper + 1.56)):
+        centre = 0.5 * (gate_low + gate_high)
+        for sign in (-1, 1):
+            kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * BAR[1], gate_high)
+            kit.stack(cell, "Metal1", "TopMetal1", sign * 6.0, centre - 0.65, sign * BAR[1], centre + 0.65)
+
+    # wells' contacts joined between the cells, out to the edge as VTUNE
+    contacts = (VARACTOR + box.right - 0.49, upper + 0.49)
+    kit.rect(cell, "Metal1", -0.48, contacts[0], 0.48, contacts[1])
+    tune = (0.5 * sum(contacts) - 0.145, 0.5 * sum(contacts) + 0.145)
     kit.cuts(cell, "Metal1", -0.3, tune[0], 0.3, tune[1])
     kit.rect(cell, "Metal2", -EDGE, tune[0], 0.3, tune[1])
 
     # band capacitor in the halves' place under the tank bars
-    band_pins = band.draw(layout, cell)
+    band_pins = band.draw(layout, cell, upper + box.right)
 
     # pairs
     nmos_x0, nmos_lines, nmos_a, nmos_b = interdigitated(cell, "nmos", NMOS_UNITS, NMOS_FINGER, NMOS_Y, None, True)
