@@ -86,7 +86,7 @@ P_BUS_Y = ROW_Y + (SIZE - 1) * PITCH_Y + PLATE_Y + PLATE + 3.0
 P_ZONE = (-9.0, -4.0)
 N_ZONE = (4.0, 9.0)
 LANDING = 2.9
-N_PAD_Y = P_BUS_Y + 1.64 + 1.64
+N_PAD_Y = P_BUS_Y + 1.64 + 2.24
 N_BUS_Y = N_PAD_Y + 0.9
 
 
