@@ -26,7 +26,7 @@ INVERTER_P = (2.0, 0.13)          # XIP1, XIP2
 
 # halves: inner MIM edge from the axis; the Metal5 plate reaches 0.6 um further
 MIM_INNER = 3.5
-FLOOR = 0.95                      # varactor's top to the MIM bottom
+FLOOR = 1.12                      # varactor's top to the MIM bottom
 PLATE_RIM = 0.6
 
 # switch: strips contacted 0.25 um in from the Activ edge, gates joined by a spine on each side

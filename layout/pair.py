@@ -148,8 +148,9 @@ GATE_ROUTE = 12.4         # inner edge of the Metal3 routes from the MIM bottom 
 VSS_RAIL = 58.0
 VTOP_PAD = (52.0, 56.0)
 WELL_DROP = (-5.5, -5.0)
-BAR = (5.5, 7.5)          # tank bars on TopMetal1 under the trunks, from the axis
-TAP_X = (5.77, 7.23)      # drain lines' via stacks up to the tank bars
+BAR = (4.0, 6.0)          # tank bars on TopMetal1 under the trunks, from the axis
+TAP_X = (4.27, 5.73)      # drain lines' via stacks up to the tank bars
+GATE_STACK = (5.8, 7.3)   # varicap gates' stacks, just outside the cells and joined to the bars on TopMetal1
 TAP_HEIGHT = 0.77  # VTOP from the PMOS well tap down to the source line
 EDGE = 50.0
 
@@ -173,8 +174,10 @@ def draw(layout):
                                 (upper + 0.75, upper + 1.56)):
         centre = 0.5 * (gate_low + gate_high)
         for sign in (-1, 1):
-            kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * BAR[1], gate_high)
-            kit.stack(cell, "Metal1", "TopMetal1", sign * 6.0, centre - 0.65, sign * BAR[1], centre + 0.65)
+            kit.rect(cell, "Metal1", sign * 5.115, gate_low, sign * GATE_STACK[1], gate_high)
+            kit.stack(cell, "Metal1", "TopMetal1", sign * GATE_STACK[0], centre - 0.82, sign * GATE_STACK[1],
+                      centre + 0.82)
+            kit.rect(cell, "TopMetal1", sign * BAR[0], centre - 0.82, sign * GATE_STACK[1], centre + 0.82)
 
     # wells' contacts joined between the cells, out to the edge as VTUNE
     contacts = (VARACTOR + box.right - 0.49, upper + 0.49)

@@ -17,7 +17,11 @@ GAP = 1.5         # between blocks
 MARGIN = 2.0      # ring to blocks
 
 # tank trunks on TopMetal2, from the coil's ports at the top edge
-TRUNK = {"TANKP": (-7.5, -5.5), "TANKN": (5.5, 7.5)}
+# Kept 10 um apart over the pair so that the loop they close stays small; their feet
+# land on the bank where the carries were measured with them.
+TRUNK = {"TANKP": (-6.0, -4.0), "TANKN": (4.0, 6.0)}
+FOOT = {"TANKP": (-7.5, -5.5), "TANKN": (5.5, 7.5)}
+JOG = 2.0
 
 # supply straps on Metal3 and VTOP straps on TopMetal1, both sides; the
 # supply straps sit outside the VTOP column, whose pads stack through Metal3
@@ -93,14 +97,18 @@ def draw():
             raise RuntimeError(f"VTOP has {len(pads)} TopMetal1 pads at x {x1:g} to {x2:g}")
         kit.rect(core, "TopMetal1", x1, min(box[2] for box in pads), x2, max(box[4] for box in pads))
 
-    # tank trunks, tied to every TopMetal1 shape of their net beneath
+    # tank trunks, tied to every TopMetal1 shape of their net beneath: over the pair's
+    # bars close to the axis, and from there down to the bank's landings a little wider
     for net, (left, right) in TRUNK.items():
-        x1, x2 = AXIS + left, AXIS + right
         shapes = [box for box in pins[net] if box[0] == "TopMetal1"]
-        low = min(box[2] for box in shapes)
-        kit.rect(core, "TopMetal2", x1, low, x2, top)
+        bar = min(box[2] for box in shapes if box[4] - box[2] > 10.0)
+        upper = (AXIS + left, bar, AXIS + right, top)
+        foot = (AXIS + FOOT[net][0], min(box[2] for box in shapes), AXIS + FOOT[net][1], bar + JOG)
+        x1, x2 = upper[0], upper[2]
+        for piece in (upper, foot):
+            kit.rect(core, "TopMetal2", *piece)
         for _, bx1, by1, bx2, by2 in shapes:
-            area = overlap((x1, low, x2, top), (bx1, by1, bx2, by2))
+            area = overlap(upper if by1 >= bar else foot, (bx1, by1, bx2, by2))
             if area:
                 kit.cuts(core, "TopMetal1", *area)
         kit.label(core, "TopMetal2", net, 0.5 * (x1 + x2), top - 2.0)
