@@ -98,7 +98,8 @@ budget: $(OWN_NETLIST)
 	@mkdir -p $(RECORDS)
 	( $(PYTHON) layout/budget.py $(LAYOUT) $(OWN_NETLIST); \
 	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --schematic --out $(RECORDS)/tankcap_schematic; \
-	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --out $(RECORDS)/tankcap_extracted ) 2>&1 | tee $(RECORDS)/budget.log
+	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --out $(RECORDS)/tankcap_extracted; \
+	  $(PYTHON) layout/budget.py --band $(RECORDS)/tankcap_schematic $(RECORDS)/tankcap_extracted ) 2>&1 | tee $(RECORDS)/budget.log
 
 detector:
 	@mkdir -p $(RECORDS)
