@@ -147,7 +147,7 @@ RHIGH_X = 23.5
 GATE_ROUTE = 12.4         # inner edge of the Metal3 routes from the MIM bottom plates
 VSS_RAIL = 58.0
 VTOP_PAD = (52.0, 56.0)
-WELL_DROP = (-5.5, -5.0)
+WELL_TAP = 0.56           # PMOS well taps, this far out from the row's ends
 BAR = (4.0, 6.0)          # tank bars on TopMetal1 under the trunks, from the axis
 TAP_X = (4.27, 5.73)      # drain lines' via stacks up to the tank bars
 GATE_STACK = (5.8, 7.3)   # varicap gates' stacks, just outside the cells and joined to the bars on TopMetal1
@@ -213,18 +213,19 @@ def draw(layout):
         kit.place(cell, tap, sign * 10.5 - 0.5, NMOS_Y)
         kit.cuts(cell, "Metal1", sign * 10.5 - 0.42, source[0], sign * 10.5 + 0.42, source[1])
 
-    # PMOS well, its tap above the row, and the sources: VTOP out to the pads at both sides
+    # PMOS well with a tap at each end of the row on the source line, so both drain
+    # lines see the same VTOP; the sources run out to the pads at both sides
     top = PMOS_Y + PMOS_FINGER
-    kit.rect(cell, "NWell", pmos_x0 - 1.0, PMOS_Y - 0.9, -pmos_x0 + 1.0, top + 2.1)
-    well_tap = kit.device(layout, "ntap1", w="12u", l="1u")
-    kit.place(cell, well_tap, -6.0, top + 0.9)
-    kit.stack(cell, "Metal1", "Metal3", -2.7, top + 0.93, 2.7, top + 1.87)
     vtop = pmos_lines["source"]
-    # The well tap meets the source line beside the row, not over it, where it would
-    # cover the TANKN drain line alone.
-    kit.rect(cell, "Metal3", WELL_DROP[0], top + 0.93, 2.7, top + 1.87)
-    kit.rect(cell, "Metal3", WELL_DROP[0], vtop[0], WELL_DROP[1], top + 1.87)
-    kit.cuts(cell, "Metal2", WELL_DROP[0], vtop[0], WELL_DROP[1], vtop[1])
+    middle = 0.5 * sum(vtop)
+    well_tap = kit.device(layout, "ntap1", w="1u", l="1u")
+    reach = -pmos_x0 + WELL_TAP + 1.0 + 0.24
+    kit.rect(cell, "NWell", -reach, PMOS_Y - 0.9, reach, top + 0.6)
+    for sign in (-1, 1):
+        x1 = sign * (-pmos_x0 + WELL_TAP)
+        x2 = x1 + sign * 1.0
+        kit.place(cell, well_tap, min(x1, x2), middle - 0.5)
+        kit.cuts(cell, "Metal1", min(x1, x2), vtop[0], max(x1, x2), vtop[1])
     pad = (vtop[0] - 0.55, vtop[1] + 0.55)
     for sign in (-1, 1):
         kit.rect(cell, "Metal2", 0, vtop[0], sign * VTOP_PAD[1], vtop[1])
