@@ -72,8 +72,12 @@ def interdigitated(cell, model, units, finger, y0, nets, cross_coupled=False):
     lines = {"drain_a": (y0 + LINE_EDGE, y0 + LINE_EDGE + drain),
              "source": (middle - source / 2, middle + source / 2),
              "drain_b": (top - LINE_EDGE - drain, top - LINE_EDGE)}
-    for y1, y2 in lines.values():
-        kit.rect(cell, "Metal2", strip_x(x0, 0) - PAD, y1, strip_x(x0, fingers) + PAD, y2)
+    # Each drain line stops at its last drain on the far side from its tap, two strips
+    # short of the row's end; the source line runs the whole row.
+    kit.rect(cell, "Metal2", strip_x(x0, 0) - PAD, lines["source"][0], strip_x(x0, fingers) + PAD, lines["source"][1])
+    kit.rect(cell, "Metal2", strip_x(x0, 0) - PAD, lines["drain_a"][0], strip_x(x0, fingers - 4) + PAD,
+             lines["drain_a"][1])
+    kit.rect(cell, "Metal2", strip_x(x0, 4) - PAD, lines["drain_b"][0], strip_x(x0, fingers) + PAD, lines["drain_b"][1])
 
     # Sources and outer strips on the source line, drains on their own. Each
     # strip is contacted only under its own line, so no drain's Metal1 runs
