@@ -152,7 +152,7 @@ def tap(cell, x, y, implant):
 def row(layout, cell, bottom, switch_top, spine_y):
     """Pulls and inverters; returns the pins that leave the row."""
     pull_n, pull_p = PULL_N[0], PULL_P[0]
-    inv_n, inv_p = INVERTER_N[0], INVERTER_P[0]
+    inv_p = INVERTER_P[0]
 
     def at(offset):
         return bottom + offset
@@ -201,7 +201,7 @@ def row(layout, cell, bottom, switch_top, spine_y):
         drain = (at(0.5), at(0.76))
         kit.rect(cell, "Metal1", j_far - sign * 0.08, drain[0], i_near + sign * 0.08, drain[1])
         middle = inverter_middle(sign)
-        for gate, top in ((i_gate, inv_n), (j_gate, inv_p)):
+        for gate in (i_gate, j_gate):
             kit.rect(cell, "GatPoly", gate - 0.065, at(FOOT_Y[0]), gate + 0.065, bottom)
         kit.rect(cell, "GatPoly", i_gate, at(FOOT_Y[0]), j_gate, at(FOOT_Y[1]))
         box(cell, "Cont", middle, at(sum(FOOT_Y) / 2), 0.08, 0.08)

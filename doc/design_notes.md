@@ -391,16 +391,30 @@ gives. Run at tt on the schematic core: 16.5 CPU minutes, spur rejection
 
 ## Drawn core
 
-The core is drawn by layout/vco_core.py from three blocks, each a short
+The core is drawn by layout/vco_core.py from four blocks, each a short
 klayout.db script of the kit's PCells: the pairs with their coupling
-capacitors, gate bias, fixed capacitors and varactor (layout/pair.py), the
-bank (layout/bank.py) and the header (layout/header.py).
+capacitors, gate bias and varactor (layout/pair.py), the band capacitor
+(layout/band.py, placed inside the pair block), the bank (layout/bank.py) and
+the header (layout/header.py).
 
 - Pairs: one PCell row of 22 fingers for the NMOS pair and 18 for the PMOS
   pair, units of two fingers around a shared drain alternating between the
   two devices, a dummy at each end. Gates of one device are bridged above the
   row and those of the other below it, so each row is point-symmetric and
-  TANKP and TANKN see the same wiring.
+  TANKP and TANKN see the same wiring. Each strip is contacted only under its
+  own Metal2 line, so no drain's Metal1 runs beside a source's, and each
+  drain line ends at its last drain. In the NMOS row each gate bar lies
+  under the drain line of its own net and is tied to it along its length.
+  The PMOS well is tapped at both ends of the row on the source line.
+- Varactor: two one-finger SVaricap cells (Nx = 1) across the axis, the
+  upper one mirrored so that their well contacts meet between them. One
+  two-finger cell runs three G1 straps beside G2 straps, two cells only two.
+- Band capacitor: the two 7 um MIM halves under the tank bars, mirrored across
+  the axis, with the switch standing between their plates, strips across, so
+  each plate reaches its strips on Metal5 within its own half. The pulls and
+  the BAND inverters sit in one row above the switch; no supply runs under a
+  plate. BAND enters on Metal2 at the left edge. Its sizes are named
+  constants at the top of layout/band.py.
 - Header: 25 slots, 23 slices and a dummy at each end, weights placed
   symmetric with the same mean distance from the centre.
 - Bank: an 8 x 8 common-centroid array of one drawn unit (CP left, CN right,
@@ -409,9 +423,10 @@ bank (layout/bank.py) and the header (layout/header.py).
   The 64th site is empty and there is no ring of dummy capacitors: there is
   no room inside 120 um, and the screens give the edge units the same
   Metal5 surroundings. This departs from the plan.
-- Assembly: TopMetal2 trunks for TANKP and TANKN from the top edge, supply
-  straps on Metal3 and VTOP straps on TopMetal1 at both sides, a ring of
-  substrate ties.
+- Assembly: TopMetal2 trunks for TANKP and TANKN from the top edge, 2 um wide
+  and 10 um apart over the pair's tank bars, jogging out by 1.5 um to land on
+  the bank where they always did; supply straps on Metal3 and VTOP straps on
+  TopMetal1 at both sides, a ring of substrate ties.
 
 **The first bank was far over its wiring budget.** Its TANKP and TANKN
 TopMetal1 stripes ran 1.64 um apart, grounded shields sat under them, and
@@ -469,47 +484,93 @@ well, was re-sized on the extracted core. At 1.6 um it left code 32 at about
 | fast | 5.2353 / 5.2741 GHz | 4.938 to 5.647 GHz | 71.79% (31-32) | 0 |
 
 **Budgets from the extraction** (`make budget`, this commit). The core is
-120.00 x 117.72 um, inside 120 x 120 um. Wiring on the tank, from the own
-netlist:
+120.00 x 117.68 um, inside 120 x 120 um. Wiring on the tank, from the own
+netlist, against the first drawing:
 
-| | TANKP | TANKN |
-|---|---|---|
-| to VSS | 36.2 fF | 39.2 fF |
-| to the bank plates | 22.7 fF | 22.6 fF |
-| to VTOP, VDD, VTUNE and other nets | 12.4 fF | 15.3 fF |
-| to ground, in all | 71.4 fF | 77.1 fF |
-| across to the other side | 13.8 fF | 13.8 fF |
-| a side's load (ground + 2 x across) | 99.0 fF | 104.7 fF |
-
-That is 50.9 fF differential against the plan's 20 fF (40 fF a side), so the
-wiring is over its budget by about 31 fF differential. As the plan asks, the
-excess comes off the fixed capacitor: each half went from 4.65 um to 2.9 um.
-The two sides differ by 5.7 fF, mostly the outer TANKN lines and the longer
-TANKN bus of the bank. About 45 fF of the wiring is the coupling of each
-plate to its own tank line, which sits in parallel with the unit's MIM.
-
-Carry steps from the tankcap bench at tt (core alone, 5.25 GHz), each in fF
-and in units of the code 0 to 63 mean step:
-
-| carry | schematic | extracted | extracted / schematic, in units |
+| | TANKP | TANKN | first drawing, TANKP / TANKN |
 |---|---|---|---|
-| 0 to 1 | 1.598 (1.0002) | 1.418 (1.0037) | +0.35% |
-| 1 to 2 | 1.598 (1.0002) | 1.413 (1.0001) | -0.01% |
-| 3 to 4 | 1.598 (1.0002) | 1.409 (0.9973) | -0.29% |
-| 7 to 8 | 1.597 (0.9996) | 1.403 (0.9930) | -0.66% |
-| 15 to 16 | 1.598 (1.0002) | 1.422 (1.0065) | +0.63% |
-| 31 to 32 | 1.598 (1.0002) | 1.420 (1.0051) | +0.49% |
+| to VSS | 27.2 fF | 30.9 fF | 36.2 / 39.2 fF |
+| to the bank and band plates | 24.3 fF | 24.1 fF | 22.7 / 22.6 fF |
+| to VTOP, VDD, VTUNE and other nets | 9.0 fF | 10.0 fF | 12.4 / 15.3 fF |
+| to ground, in all | 60.5 fF | 65.0 fF | 71.4 / 77.1 fF |
+| across to the other side | 9.2 fF | 9.2 fF | 13.8 fF |
+| a side's load (ground + 2 x across) | 78.9 fF | 83.4 fF | 99.0 / 104.7 fF |
 
-The mean step is 1.413 fF extracted against 1.598 fF in the schematic (the
-plates' wiring and the ONB lines add to an off unit), so every carry is
-11% smaller in fF. Taken relative to the mean step, which is what sets the
-overlap, the 7 to 8 and 15 to 16 carries miss the plan's 0.5% by 0.16% and
-0.13%. Their effect is in the overlap rows on the extracted core, which hold
-61% or more at every corner; the coverage mismatch run at slow_hot is below.
-The core's capacitance at code 0 is 235.1 fF extracted against 171.3 fF in
-the schematic, whose fixed capacitor is the same 2.9 um: the schematic core
-alone is no longer a model of the band, and every coverage, overlap,
-start-up and buffer figure is taken on the extracted core.
+That is 40.5 fF differential against 50.9 fF, with the band capacitor's own
+tank wiring in place of the fixed capacitor's. About 11 fF of it is plate
+coupling beside each MIM. The two sides still differ by 4.6 fF: the bank has
+five TANKN lines against four TANKP lines and the longer TANKN bus, about
+3.5 fF, and the PMOS drains see 0.8 fF more VTOP on the TANKN side.
+
+The tankcap bench at tt reads the core's differential capacitance at 5.25 GHz:
+
+| | schematic | extracted |
+|---|---|---|
+| band 2's top (code 0, VTUNE 1.0 V, BAND high) | 151.23 fF | 205.21 fF |
+| band 1's top (the same, BAND low) | 179.50 fF | 232.87 fF |
+| band step | 28.27 fF | 27.66 fF |
+| code 0 and code 63 at 0.6 V | 182.45, 283.10 fF | 235.81, 324.82 fF |
+| mean step | 1.5976 fF | 1.4129 fF |
+
+Band 2's top is 3.7 fF over the 201.5 fF it should reach, and 2.2 fF over
+203 fF. The first drawing of the band capacitor read 213.68 fF. Runs of the
+bench on copies of the own netlist, each without one group of wiring
+capacitance, show what band 2's top still carries: the tank wiring 31.1 fF,
+the bank plates' wiring to VSS, ONB, BANK and VDD 19.9 fF, the pair's gate
+nets 1.5 fF and the band capacitor's plates 1.2 fF.
+
+Carry steps, each in units of the code 0 to 63 mean step (the bench prints
+ten digits since this commit; the first drawing's figures are rerun that
+way):
+
+| carry | schematic | extracted | first drawing | extracted / schematic |
+|---|---|---|---|---|
+| 0 to 1 | 1.0001 | 1.0034 | 1.0033 | +0.33% |
+| 1 to 2 | 1.0001 | 1.0004 | 1.0004 | +0.03% |
+| 3 to 4 | 1.0001 | 0.9973 | 0.9973 | -0.28% |
+| 7 to 8 | 1.0001 | 0.9929 | 0.9931 | -0.72% |
+| 15 to 16 | 1.0000 | 1.0064 | 1.0064 | +0.64% |
+| 31 to 32 | 1.0000 | 1.0054 | 1.0051 | +0.54% |
+
+Read to ten digits, the 31 to 32 carry of the first drawing also misses 0.5%.
+The redraw moved no carry by more than 0.03%.
+
+The tank lines' loop, from the drawn TopMetal2 trunks between the coil's
+ports and where the shorter one ends, is 388 um2. In a uniform field that
+gives a 0.75 nH lobe of 0.1 mm2 k = 0.02 to the 1 nH aggressor, that is
+0.067 pH, 7.7% of the clover's net 0.866 pH, so the trunks are not crossed.
+The estimate takes the whole tank current down both trunks and leaves out the
+bank's lines, whose neighbouring columns loop in opposite senses.
+
+**The second band's redraw.** The band capacitor took the fixed capacitors'
+place, and the tank wiring was then cut where scratch copies with single
+structures removed showed it (Magic extracts a wire's fringe to the
+substrate at 25 to 40 aF per um of edge, so short, few edges count most):
+
+| change | differential wiring | band 2's top |
+|---|---|---|
+| band capacitor drawn | 48.9 fF | 213.7 fF |
+| pair strips contacted under their own line, drain lines narrowed and spaced | 42.8 fF | 207.4 fF |
+| NMOS gate bars under their drain lines, small drain taps, 2 um bars and trunks, VTUNE out to the left | 41.7 fF | 206.2 fF |
+| two one-finger varicaps, TANKN bus 0.6 um higher | 40.9 fF | 205.6 fF |
+| trunks 10 um apart, PMOS well tapped at the row's ends, drain lines end at the last drain | 40.5 fF | 205.2 fF |
+
+Tried and not kept:
+
+- A TANKP bus on TopMetal2 took 1.0 fF off band 2's top but moved the 15 to
+  16 carry from 1.0064 to 1.0072.
+- Trunks moved 1.5 um in along their whole length moved the same carry to
+  1.0069, and lifted 1 um off the bank's landings to 1.0080: the top row of
+  units sees the trunks' feet. The feet stay where they were.
+- A copy of the kit's SVaricap with its gate straps cut to half length would
+  have taken 3 fF across, but a cell that is no longer the kit's PCell fails
+  the kit's DRC on the varicap's own ties and contacts, and LVS loses its well.
+- Bank bridges trimmed back onto the MIM fail TM1.a and moved the cross
+  term by only 0.2 fF.
+- The band capacitor's MIMs 2 um closer, their plates over the switch with no
+  Metal5 comb, raised band 2's top by 0.2 fF.
+- The tankcap bench's echo printed six digits, which steps the carries in
+  units of about 0.07%; it now prints ten.
 
 ## Bias paths, loops and their start-up
 
