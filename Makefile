@@ -20,7 +20,7 @@ OWN_NETLIST := build/extracted/vco_core_own.spice
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/vco_core.py layout/pair.py layout/bank.py layout/header.py layout/kit.py
+$(LAYOUT): layout/vco_core.py layout/pair.py layout/band.py layout/bank.py layout/header.py layout/kit.py
 	$(PYTHON) layout/vco_core.py $@
 
 # the layout's picture in doc/, generated, and committed with its generator
@@ -107,7 +107,8 @@ budget: $(OWN_NETLIST)
 	@mkdir -p $(RECORDS)
 	( $(PYTHON) layout/budget.py $(LAYOUT) $(OWN_NETLIST); \
 	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --schematic --out $(RECORDS)/tankcap_schematic; \
-	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --out $(RECORDS)/tankcap_extracted ) 2>&1 | tee $(RECORDS)/budget.log
+	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --out $(RECORDS)/tankcap_extracted; \
+	  $(PYTHON) layout/budget.py --band $(RECORDS)/tankcap_schematic $(RECORDS)/tankcap_extracted ) 2>&1 | tee $(RECORDS)/budget.log
 
 # at band 1's centre and at band 2's top
 detector:
