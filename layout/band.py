@@ -18,7 +18,7 @@ import kit  # noqa: E402
 
 # sizes from cells/vco_band.spice and the inverters of cells/vco_core.spice
 MIM = 7.0                         # XCP, XCN
-SWITCH = (37.5, 0.13, 15)         # XSW: w, l, fingers
+SWITCH = (17.5, 0.13, 7)          # XSW: w, l, fingers
 PULL_N = (0.75, 0.13)             # XPP, XPN
 PULL_P = (0.75, 1.0)              # XQP, XQN
 INVERTER_N = (1.0, 0.13)          # XIN1, XIN2
