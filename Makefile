@@ -74,26 +74,27 @@ signoff:
 	exit $$status
 
 # Records outside CI; each leaves its log in build/records. BAND is the pin's
-# level: 0 for band 1, 1 for band 2.
+# level: 0 for band 1, 1 for band 2. Each target starts its runs in few
+# signoff calls, so that JOBS runs go side by side.
 RECORDS := build/records
 JOBS ?= 4
+comma := ,
+empty :=
+space := $(empty) $(empty)
 SWEEP_CORNERS := tt slow_hot fast
+CROSSINGS := fast_low slow_fast_rc fast_slow_rc
 
 records: sizing lateread coverage-mismatch fullsweep budget detector bandflip crossings model-tuning model-lockrange
 
 sizing:
 	@mkdir -p $(RECORDS)
-	for band in 0 1; do for corner in slow slow_hot tt fast; do \
-	  $(SIGNOFF) sim records/records.toml sizing --corner $$corner --at band=$$band \
-	    --out $(RECORDS)/sizing_band$$((band + 1))_$$corner; \
-	done; done 2>&1 | tee $(RECORDS)/sizing.log
+	$(SIGNOFF) sim records/records.toml sizing --corner slow,slow_hot,tt,fast --at band=0,1 -j $(JOBS) \
+	  --out $(RECORDS)/sizing 2>&1 | tee $(RECORDS)/sizing.log
 
 lateread:
 	@mkdir -p $(RECORDS)
-	for band in 0 1; do \
-	  $(SIGNOFF) sim records/records.toml lateread --corner slow_hot --at band=$$band \
-	    --out $(RECORDS)/lateread_band$$((band + 1)); \
-	done 2>&1 | tee $(RECORDS)/lateread.log
+	$(SIGNOFF) sim records/records.toml lateread --corner slow_hot --at band=0,1 -j $(JOBS) \
+	  --out $(RECORDS)/lateread 2>&1 | tee $(RECORDS)/lateread.log
 
 # band 1 at slow_hot, band 2 at fast, where its top sits lowest
 coverage-mismatch:
@@ -110,16 +111,13 @@ budget: $(OWN_NETLIST)
 	  $(SIGNOFF) sim records/records.toml tankcap --corner tt --out $(RECORDS)/tankcap_extracted; \
 	  $(PYTHON) layout/budget.py --band $(RECORDS)/tankcap_schematic $(RECORDS)/tankcap_extracted ) 2>&1 | tee $(RECORDS)/budget.log
 
-# at band 1's centre and at band 2's top
+# at band 1's centre at every corner, and at band 2's top where the first stage is slowest and fastest
 detector:
 	@mkdir -p $(RECORDS)
-	( for corner in slow_hot fast tt slow; do \
-	    $(SIGNOFF) sim records/records.toml detector --corner $$corner --out $(RECORDS)/detector_$$corner; \
-	  done; \
-	  for corner in slow_hot fast; do \
-	    $(SIGNOFF) sim records/records.toml detector --corner $$corner --at carrier=5.95e9 \
-	      --out $(RECORDS)/detector_band2_$$corner; \
-	  done ) 2>&1 | tee $(RECORDS)/detector.log
+	( $(SIGNOFF) sim records/records.toml detector --corner slow_hot,fast,tt,slow -j $(JOBS) \
+	    --out $(RECORDS)/detector; \
+	  $(SIGNOFF) sim records/records.toml detector --corner slow_hot,fast --at carrier=5.95e9 -j $(JOBS) \
+	    --out $(RECORDS)/detector_band2 ) 2>&1 | tee $(RECORDS)/detector.log
 
 # BAND low to high and back while the core runs
 bandflip:
@@ -127,30 +125,26 @@ bandflip:
 	$(SIGNOFF) sim records/records.toml bandflip --corner slow_hot --out $(RECORDS)/bandflip 2>&1 | tee $(RECORDS)/bandflip.log
 
 # each block's shortest bench at the crossings in both bands, and the divider path at slow
-CROSSINGS := fast_low slow_fast_rc fast_slow_rc
-
 crossings: $(OWN_NETLIST)
 	@mkdir -p $(RECORDS)
-	( for corner in $(CROSSINGS); do \
-	    $(SIGNOFF) sim records/records.toml startup coverage buffer detector --corner $$corner --samples 0 -j $(JOBS) \
-	      --out $(RECORDS)/crossing_$$corner; \
-	    $(SIGNOFF) sim records/records.toml startup coverage buffer --corner $$corner --at band=1 --samples 0 -j $(JOBS) \
-	      --out $(RECORDS)/crossing_band2_$$corner; \
-	    $(SIGNOFF) sim records/records.toml detector --corner $$corner --at carrier=5.95e9 \
-	      --out $(RECORDS)/crossing_band2_detector_$$corner; \
-	  done; \
+	( $(SIGNOFF) sim records/records.toml startup coverage buffer --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --at band=0,1 --samples 0 -j $(JOBS) --out $(RECORDS)/crossings; \
+	  $(SIGNOFF) sim records/records.toml detector --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --at carrier=5.25e9,5.95e9 -j $(JOBS) --out $(RECORDS)/crossings_detector; \
 	  $(SIGNOFF) sim records/records.toml detector --corner slow --out $(RECORDS)/crossing_slow ) 2>&1 | tee $(RECORDS)/crossings.log
 
+# all 64 codes in both bands, compared code by code with the coverage bench
 fullsweep:
 	@mkdir -p $(RECORDS)
-	for band in 0 1; do for corner in $(SWEEP_CORNERS); do \
-	  name=band$$((band + 1))_$$corner; \
-	  $(SIGNOFF) sim records/records.toml fullsweep --corner $$corner --at first=0,16,32,48 --at band=$$band -j $(JOBS) \
-	    --out $(RECORDS)/fullsweep_$$name; \
-	  $(SIGNOFF) sim records/records.toml coverage --corner $$corner --at band=$$band --samples 0 \
-	    --out $(RECORDS)/coverage_$$name; \
-	  $(PYTHON) records/compare_sweep.py $$((band + 1)) $(RECORDS)/coverage_$$name $(RECORDS)/fullsweep_$$name; \
-	done; done 2>&1 | tee $(RECORDS)/fullsweep.log
+	( $(SIGNOFF) sim records/records.toml fullsweep --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    --at first=0,16,32,48 --at band=0,1 -j $(JOBS) --out $(RECORDS)/fullsweep; \
+	  $(SIGNOFF) sim records/records.toml coverage --corner $(subst $(space),$(comma),$(SWEEP_CORNERS)) \
+	    --at band=0,1 --samples 0 -j $(JOBS) --out $(RECORDS)/fullsweep_coverage; \
+	  for band in 0 1; do for corner in $(SWEEP_CORNERS); do \
+	    $(PYTHON) records/compare_sweep.py $$((band + 1)) \
+	      "$(RECORDS)/fullsweep_coverage/spec/coverage/$${corner}_band_$$band.0" \
+	      "$(RECORDS)/fullsweep/spec/fullsweep/$${corner}_band_$$band.0_first_*"; \
+	  done; done ) 2>&1 | tee $(RECORDS)/fullsweep.log
 
 clean:
 	rm -rf build
