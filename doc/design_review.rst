@@ -10,7 +10,9 @@ rerun, which gave rows 12 to 16, and a fresh reading of the plan's new parts
 (core layout, model, budgets) gave rows 17 to 21. Once the core was drawn, a
 fresh reading of the specification, the plan and a list of the drawing's
 departures from the plan gave rows D1 to D6; it read no sources and ran
-nothing, and its estimates are its own.
+nothing, and its estimates are its own. The plan's section on the second band
+was then read by one fresh reviewer, which gave rows 22 to 24, and a read of
+the landed design with one timed run gave rows 25 and 26.
 
 .. list-table::
    :header-rows: 1
@@ -273,6 +275,63 @@ nothing, and its estimates are its own.
        lobe typed 0.76875p) takes L to 2.230 nH and code 32 to 6.068 GHz,
        and model_coverage_gap misses by 300 MHz (signoff sim on a patched
        copy).
+   * - 22
+     - Band 2's top sits lowest at fast, where the plan left about 6 MHz:
+       without the fixed capacitor's MIM, which is 10% low at fast, the rest
+       of the tank is 2.8 fF heavier there, so a wiring cut 0.5 fF short of
+       plan fails coverage_gap_band2 once mismatch and the transient's read
+       are counted.
+     - major
+     - Band 2's top sized at fast: the redraw cut the tank wiring from 50.9
+       to 40.5 fF differential, and the band switch was narrowed to 17.5 um,
+       since the cut fell 3.7 fF short (with the switch at the bank unit's
+       density the top read 5.926 GHz at fast). The core's capacitance at
+       band 2's top is 201.98 fF at tt (tankcap, extracted).
+     - Rows coverage_gap_band2 and code_overlap_band2 at every corner;
+       coverage in band 2 at fast before CI (top 5.964 GHz); the band-2
+       mismatch record at fast (``make coverage-mismatch``), in the design
+       notes.
+   * - 23
+     - The band switch cannot give 10 fF off and under 2% of the tank's loss
+       at once: at the bank unit's density it loses 31 uS at tt and 53 uS
+       at slow_hot at code 0.
+     - major
+     - The trade went the other way, to less off capacitance: the switch is
+       17.5 um, Q about 22 at tt and 14.5 at slow_hot, 92 uS at slow_hot.
+       Its loss is in the start-up sizing (gain 2.19 at code 0, slow_hot,
+       band 1, against 2.36 before) and the buffer's swing. Listed in
+       signoff/pending (plan-band-switch, plan-startup-gain).
+     - Rows startup and startup_band2 at slow, buffer_swing at every corner;
+       the sizing record in both bands (``make sizing``).
+   * - 24
+     - A band-2 pulling row of its own would start about 32 minutes into CI,
+       behind every locked row, and end CI near 61 minutes; both tones in
+       one deck would pass the bench's 40-minute limit.
+     - minor
+     - Pulling is a command bench that runs the band-1 and band-2 decks side
+       by side, one ngspice process each, from the start of CI.
+     - The pulling bench's figures in both bands (spur_rejection,
+       spur_rejection_band2, single_loop_unlocked and its band-2 row); CI's
+       printed wall time.
+   * - 25
+     - Band 2 cannot be paid for by trimming the extracted wiring: the cost
+       is the devices' evaluation, and band 2 at every corner and with 8
+       samples would add about 200 run-minutes.
+     - minor
+     - Band 2's rows run at every corner in CI; its mismatch run is a
+       recorded make target at fast. Band 2's coverage rows come first among
+       the project's rows.
+     - CI's printed wall time and the design notes' budget table.
+   * - 26
+     - The tank lines' loop, in series with the tank and not cancelled like
+       the lobes, was not quantified.
+     - minor
+     - ``make budget`` prints the loop's area and its mutual inductance to
+       the aggressor in the uniform field that gives a lobe k = 0.02:
+       388 um2 and 0.067 pH, 7.7% of the clover's net 0.866 pH, so the
+       trunks are not crossed. They run 10 um apart over the pair.
+     - The budget record; spur_rejection and spur_rejection_band2. The loop
+       is in no simulation (signoff/pending, core-tank-loop).
    * - D1
      - The bank has no ring of dummy capacitors and its 64th site is empty,
        so edge etch and density errors fall on the edge units; a systematic

@@ -512,9 +512,10 @@ The tankcap bench at tt reads the core's differential capacitance at 5.25 GHz:
 | code 0 and code 63 at 0.6 V | 182.45, 283.10 fF | 235.81, 324.82 fF |
 | mean step | 1.5976 fF | 1.4129 fF |
 
-Band 2's top is 3.7 fF over the 201.5 fF it should reach, and 2.2 fF over
-203 fF. The first drawing of the band capacitor read 213.68 fF. Runs of the
-bench on copies of the own netlist, each without one group of wiring
+Band 2's top was then 3.7 fF over the 201.5 fF it should reach, and 2.2 fF
+over 203 fF, so the band switch was narrowed (Second band, below), which
+brings it to 201.98 fF. The first drawing of the band capacitor read
+213.68 fF. Runs of the bench on copies of the own netlist, each without one group of wiring
 capacitance, show what band 2's top still carries: the tank wiring 31.1 fF,
 the bank plates' wiring to VSS, ONB, BANK and VDD 19.9 fF, the pair's gate
 nets 1.5 fF and the band capacitor's plates 1.2 fF.
@@ -590,10 +591,12 @@ and loops are:
 | hold pair of each CML latch | positive feedback, meant to latch | whole bench at every corner |
 | detector comparator, STOP and RUN, switched string current | positive feedback for the hysteresis | detector bench: from the supply ramp with no LO it holds STOP, with an LO it divides within 50 ns; with no LO even the smaller string current reads STOP, so the loop can only settle there |
 
-## Records on the extracted core
+## Records on the first drawing
 
-These runs are make targets outside CI, on the extracted core of this commit,
-with the records configuration (records/records.toml) or kultank.toml.
+These runs are make targets outside CI, on the extracted core of the first
+drawing, with its fixed capacitor, and with the records configuration
+(records/records.toml) or kultank.toml. The second band's records, below,
+were taken again on the redrawn core.
 
 **Coverage with mismatch at slow_hot** (`make coverage-mismatch`, 8 fixed-seed
 samples): gap 0 MHz in every sample; least overlap 59.42% (sample 3, codes
@@ -624,6 +627,9 @@ read after 5 ns within 1 MHz at every code, and its bit fit gives the codes
 that it does not measure within 0.4 MHz.
 
 ## Crossings
+
+These runs were on the first drawing; the second band's crossings, on the
+redrawn core, are under "Second band".
 
 `make crossings` runs the start-up, coverage, buffer and detector benches
 once, on the extracted core, at the crossings of the specification's ranges
@@ -824,10 +830,10 @@ transistors leave Adler's law.
 
 **Band capacitor sizing.** The band capacitor replaces the fixed one: two
 7 x 7 um cap_cmim halves (74.6 fF each) and one NMOS switch in series across
-the tank, on with BAND low. Its switch is 37.5 um in 15 fingers, the bank
-unit's width per femtofarad, so both have the same series Q. A scratch .ac
-deck put one band capacitor and one bank unit across a tank held at 0.6 V,
-each side driven as the core drives it, and read C and G at 5.25 GHz
+the tank, on with BAND low. Its first switch was 37.5 um in 15 fingers, the
+bank unit's width per femtofarad, so both had the same series Q. A scratch
+.ac deck put one band capacitor and one bank unit across a tank held at
+0.6 V, each side driven as the core drives it, and read C and G at 5.25 GHz
 (schematic):
 
 | corner | band cap on | on loss | off | off loss | step | unit on, Q |
@@ -836,13 +842,12 @@ each side driven as the core drives it, and read C and G at 5.25 GHz
 | slow_hot | 40.93 fF | 43.9 uS | 9.41 fF | 13.3 uS | 31.52 fF | 2.663 fF, 30.7 |
 | fast | 33.62 fF | 21.5 uS | 8.64 fF | 16.7 uS | 24.98 fF | 2.206 fF |
 
-The on-state Q is 47.0 at tt and 30.8 at slow_hot, the bank unit's. A
+The on-state Q was 47.0 at tt and 30.8 at slow_hot, the bank unit's. A
 switch 1.7 times wider loses 15.0 uS at tt and 24.9 uS at slow_hot, but
-leaves 12.40 fF off, 3.4 fF more at band 2's top, about 40 MHz at fast, which
-the tank wiring could not give as well. We kept the narrow switch and carry
-its 44 uS at slow_hot (2.9% of the tank) in the start-up sizing of band 1.
+leaves 12.40 fF off, 3.4 fF more at band 2's top, about 40 MHz at fast,
+which the tank wiring could not give as well, so we did not take it.
 
-The plate pulls set most of the off capacitance. Pulls scaled from the bank
+The plate pulls set much of the off capacitance. Pulls scaled from the bank
 unit (fifteen units' worth, PMOS 2.25/1 um) left 11.49 fF off and lost
 39.7 uS in band 2; with no PMOS pull the off state read 8.41 fF but has no
 defined level. BAND is static, and in a change to band 2 the NMOS pulls lift
@@ -854,17 +859,179 @@ The inverters make BANDON (the switch's gate) from the pin and BANDOFF (the
 pulls' source) from BANDON, so the pin drives one small gate.
 
 **Band 2's top sets the wiring cut.** Before the core was redrawn, an interim
-netlist stood in for it: today's extraction with the fixed capacitor removed,
-the band capacitor from the schematic with 2 fF of plate wiring a side, and
-the tank's wiring to VSS halved and its cross term cut by 35%, 14.3 fF
-differential in all. The coverage bench on it (`signoff sim ... coverage
---at band=1`, 2026-12-25) read band 2 from 5.089 to 6.004 GHz at tt and
-5.156 to 5.974 GHz at fast, and band 1 from 4.887 to 5.689 GHz at tt, each
-with no gap and at least 67% overlap. Band 2's top then has 24 MHz to spare
-at fast, and the core's differential capacitance at that top (code 0,
-VTUNE 1.0 V, BAND high) is 201.3 fF at tt, which the redrawn core must
+netlist stood in for it: the first drawing's extraction with the fixed
+capacitor removed, the band capacitor from the schematic with 2 fF of plate
+wiring a side, and the tank's wiring to VSS halved and its cross term cut by
+35%, 14.3 fF differential in all. The coverage bench on it (`signoff sim ...
+coverage --at band=1`, 2026-12-25) read band 2 from 5.089 to 6.004 GHz at tt
+and 5.156 to 5.974 GHz at fast, and band 1 from 4.887 to 5.689 GHz at tt,
+each with no gap and at least 67% overlap. Band 2's top then has 24 MHz to
+spare at fast, and the core's differential capacitance at that top (code 0,
+VTUNE 1.0 V, BAND high) is 201.3 fF at tt, which the redrawn core had to
 match. The whole bench on it at tt read 5.260 GHz, a count error of 0.25 and
 660 mVpp.
+
+**Band 2's top missed 5.95 GHz at fast.** The redrawn core cut the wiring
+by 10.4 fF, not 14.3 fF (Drawn core, above), and band 2's top read 205.2 fF
+at tt. The coverage bench at fast in band 2 on that extraction read code 0
+at 1.0 V at 5.926 GHz, 24 MHz under the 5.95 GHz that leaves room for
+mismatch and the transient's read. What is left of the wiring is the bank's
+lines and buses, which no change tried could cut without moving a carry.
+So the switch took the rest: its off state is most of the band capacitor's
+off capacitance. The same coverage run on copies of the extraction with only
+the switch's width changed read code 0 at 1.0 V at 5.950 GHz with 22.5 um
+(9 fingers) and 5.959 GHz with 17.5 um (7 fingers). We took 17.5 um. Drawn,
+it gives (tankcap at tt, extracted):
+
+| | switch 37.5 um | switch 17.5 um |
+|---|---|---|
+| band 2's top | 205.21 fF | 201.98 fF |
+| band 1's top | 232.87 fF | 232.79 fF |
+| band capacitor on, alone (schematic .ac, tt / slow_hot) | 37.29 / 40.93 fF | 37.22 / 40.76 fF |
+| its on loss, tt / slow_hot | 26.2 / 43.9 uS | 55.2 / 92.5 uS |
+| its off capacitance, tt / fast | 9.02 / 8.64 fF | 5.89 / 5.71 fF |
+
+The switch's Q is now about 22 at tt and 14.5 at slow_hot, half the bank
+unit's. Its loss lands on band 1 at every code, 6% of the tank at code 0 and
+slow_hot. The sizing bench there (`signoff sim records/records.toml sizing
+--corner slow_hot`) reads a start-up gain of 2.19 in band 1 (rest of the
+tank 1606 uS) and 2.63 in band 2, against 2.36 before the band capacitor.
+At slow_hot the buffer bench reads 482 mVpp at code 63, 0.2 V (it read
+520 mVpp with the fixed capacitor) and 576 mVpp at band 2's top.
+
+On this core, before the whole of CI, the coverage bench read (`signoff sim
+signoff/kultank.toml coverage --at band=...`, 2026-12-26):
+
+| band, corner | codes reach | least overlap | gap |
+|---|---|---|---|
+| 2, fast | 5.149 to 5.964 GHz | 71.75% | 0 |
+| 2, slow_hot | 4.999 to 6.031 GHz | 61.61% | 0 |
+| 1, fast | 4.946 to 5.663 GHz | 72.19% | 0 |
+| 1, slow_hot | 4.754 to 5.637 GHz | 61.96% | 0 |
+
+**Records of both bands.** These are the make targets outside CI, run on
+the redrawn core with the 17.5 um switch (commit 47d3877, 2026-12-26), their
+logs in build/records.
+
+Coverage with mismatch (`make coverage-mismatch`, 8 fixed-seed samples): band
+1 at slow_hot has no gap in any sample, and its least overlap is 59.39% to
+62.42% (61.96% without mismatch). Band 2 at fast, where its top sits lowest,
+has no gap in any sample, least overlap 69.73% to 72.64% (71.75% without),
+and its top (code 0 at 1.0 V) reads 5.945 to 5.977 GHz against 5.964 GHz
+without mismatch. One sample (7) falls 5 MHz under 5.95 GHz and still
+covers 5.90 GHz.
+
+Full sweep (`make fullsweep`, all 64 codes at both ends of the control,
+each read after it has settled, against the coverage bench's measured and
+fitted codes):
+
+| band, corner | codes reach | gap | least overlap | largest difference, measured / fitted |
+|---|---|---|---|---|
+| 1, tt | 4.864 to 5.655 GHz | 0 | 66.24% (15-16) | 0.93 / 0.21 MHz |
+| 1, slow_hot | 4.754 to 5.637 GHz | 0 | 62.04% (15-16) | 0.38 / 0.29 MHz |
+| 1, fast | 4.946 to 5.663 GHz | 0 | 72.05% (15-16) | 0.36 / 0.21 MHz |
+| 2, tt | 5.084 to 5.997 GHz | 0 | 65.45% (15-16) | 1.37 / 0.34 MHz |
+| 2, slow_hot | 4.999 to 6.031 GHz | 0 | 61.69% (15-16) | 0.13 / 0.47 MHz |
+| 2, fast | 5.149 to 5.964 GHz | 0 | 71.71% (15-16) | 0.52 / 0.32 MHz |
+
+In band 2 at tt the coverage bench reads codes 16 and 32 at 0.2 V 1.37 and
+1.13 MHz above the settled sweep: their carries' plates are still settling
+at its read, 0.4 MHz more than the 1 MHz the first drawing showed. The
+overlaps are 3 to 4 points above the coverage bench's, which reads those
+carries early.
+
+Late read (`make lateread`, slow_hot, VTUNE 0.2 V, the carrier at the
+coverage bench's window and 300 ns later): band 1, 31 to 32 read 5.12084 and
+5.12060 GHz, 32 to 31 5.13407 and 5.13377 GHz; band 2, 31 to 32 read
+5.42178 and 5.42181 GHz, 32 to 31 5.43705 and 5.43716 GHz. The largest late
+shift is -0.296 MHz in band 1 and 0.112 MHz in band 2.
+
+Start-up gain (`make sizing`, code 0, VTUNE 1.0 V):
+
+| corner | band 1 | band 2 |
+|---|---|---|
+| slow | 3.52 | 4.16 |
+| slow_hot | 2.19 | 2.63 |
+| tt | 3.22 | 3.70 |
+| fast | 3.00 | 3.39 |
+
+Band change (`make bandflip`, slow_hot, code 32, VTUNE 0.6 V, BAND raised
+at 40 ns and lowered at 80 ns): band 1 reads 5.1369 GHz before and after,
+band 2 5.4410 GHz (304 MHz up). The least envelope while the band changes
+is 99.9% of the level before going to band 2 and 69.8% going back to band
+1, where the switch closes across the tank. One coverage segment (8.5 ns)
+after each change the carrier lies 0.005 and -0.002 MHz from its settled
+value.
+
+Budget (`make budget`): the band step is 30.72 fF extracted against
+31.33 fF in the schematic (0.981); band 2's top 201.98 fF extracted and
+148.11 fF in the schematic, band 1's 232.70 and 179.43 fF. The wiring is
+40.41 fF differential and the sides 78.52 and 83.31 fF. The carries and the
+loop are as in "Drawn core".
+
+Model (`make model-tuning`, from the model, its parameters from block runs
+at each corner):
+
+| corner | band step | band 1 reaches | band 2 reaches | least overlap, band 1 / 2 |
+|---|---|---|---|---|
+| tt | 31.8 fF | 4.862 to 5.660 GHz | 5.095 to 6.036 GHz | 68.38 / 68.35% |
+| slow | 34.9 fF | 4.774 to 5.633 GHz | 5.016 to 6.043 GHz | 64.37 / 64.33% |
+| slow_hot | 35.8 fF | 4.769 to 5.624 GHz | 5.018 to 6.044 GHz | 63.75 / 63.71% |
+| fast | 28.7 fF | 4.944 to 5.669 GHz | 5.163 to 6.006 GHz | 72.55 / 72.52% |
+
+The model's band 2 sits 40 to 45 MHz above the transistors' at the top,
+since it takes the band step between the carriers at code 32.
+
+Crossings (`make crossings`, the start-up, coverage and buffer benches in
+both bands and the detector bench at 5.25 and 5.95 GHz, at the crossings
+that the locked corners lack; see Crossings for the corners):
+
+| crossing, band | coverage reaches | gap | least overlap | buffer swing | start-up t90 |
+|---|---|---|---|---|---|
+| fast_low, 1 | 4.979 to 5.723 GHz | 0 | 73.56% | 575.7 mVpp | 10.10 ns |
+| fast_low, 2 | 5.190 to 6.038 GHz | 0 | 73.32% | 596.3 mVpp | 9.55 ns |
+| slow_fast_rc, 1 | 5.040 to 5.821 GHz | 0 | 70.35% | 500.5 mVpp | 13.97 ns |
+| slow_fast_rc, 2 | 5.265 to 6.158 GHz | 0 | 70.12% | 553.5 mVpp | 13.39 ns |
+| fast_slow_rc, 1 | 4.655 to 5.445 GHz | 0 | 64.80% | 739.2 mVpp | 8.36 ns |
+| fast_slow_rc, 2 | 4.867 to 5.785 GHz | 114.5 MHz | 64.17% | 727.2 mVpp | 8.01 ns |
+
+Band 2 misses its coverage at fast_slow_rc: with the MIM 10% heavy and the
+transistors fast and cold at 1.32 V, its top falls to 5.785 GHz, 115 MHz
+short of 5.90 GHz, and band 1's top falls to 5.445 GHz, 45 MHz above
+5.40 GHz. At the locked corners the MIM is heavy only with slow transistors,
+whose own capacitance is lighter. Band 2 would need about 9 fF less at its
+top there, which neither the wiring nor the switch can give; a smaller coil
+could, at the cost the plan names. It is listed in signoff/pending
+(crossing-band2-top). Every other core row holds at every crossing in both
+bands.
+
+The detector bench at 5.25 GHz reads at the crossings as it did on the first
+drawing (it holds no core): fast_low 0 stray steps; slow_fast_rc 3 stray
+steps, the post failing on the hold below 155 mVpp; fast_slow_rc no release
+up to 435 mVpp, the post failing, and a divided start at 587 mVpp. At
+5.95 GHz fast_low has 1 stray step and divides, slow_fast_rc runs free
+(21 stray steps, clk_div 1.03 to 1.12 GHz) and does not divide from a
+553 mVpp start, and fast_slow_rc neither releases in the sweep nor divides
+from a 574 mVpp start. These join divider-band2 in signoff/pending.
+
+**The first divider stage cannot follow band 2's upper codes at slow_hot.**
+The detector bench at band 2's top (`make detector`, carrier 5.95 GHz) reads
+at fast 0 stray steps, release 412.3 and hold 307.9 mVpp, and a divided
+start, but at slow_hot 16 stray steps, 7 of them with clk_div inside a
+band's count, and no division from a 573 mVpp start: the first /2 stage runs
+free, and clk_div sits at 633 to 652 MHz whenever the detector releases.
+Runs of the same bench at slow_hot at 5.50, 5.70 and 5.85 GHz (`signoff sim
+records/records.toml detector --at carrier=...`) show the stage divides at
+5.50 GHz (2 stray steps, as in band 1) and runs free at 5.70 and 5.85 GHz.
+At slow (ss, -40 C) at 5.95 GHz it divides only above 446 mVpp of LO, with
+17 stray steps in the sweep, and divides from a 562 mVpp start; tt divides
+cleanly at 5.95 GHz. The first stage's loads were set between fast and
+slow_hot in band 1 (Corners and the review's repairs): 3.2 um loads lost
+5.25 GHz at fast below 475 mVpp, 4.4 um ones lost slow_hot. One stage cannot
+cover 4.75 to 6.05 GHz at every corner at this drive, so the count of band
+2's codes above about 5.6 GHz is wrong on slow, hot parts. It is not
+mended; signoff/pending lists it (divider-band2). A first stage whose loads
+follow BAND, or more clock swing from the pre-amp, are the ways we see.
 
 ## CI time
 
