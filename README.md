@@ -2,11 +2,12 @@
 
 kultank is a 5.15 to 5.35 GHz LC VCO hard macro on IHP SG13G2, the local
 oscillator of a 5 GHz WLAN radio whose power amplifier shares the die. It
-runs from one 1.08 to 1.32 V supply over -40 to 85 C on sg13_lv devices. The
-tank coil is a four-leaf clover, so the amplifier's field induces opposite
-voltages in neighbouring lobes and the pulling spur sits well below that of a
-plain loop. A CML divide-by-8 and a SystemVerilog counter let a tester check
-band and trim.
+runs from one 1.08 to 1.32 V supply over -40 to 85 C on sg13_lv transistors,
+with the kit's sg13_hv_svaricap as the varactor. The tank coil is a
+four-leaf clover, so the amplifier's field induces opposite voltages in
+neighbouring lobes and the pulling spur sits well below that of a plain
+loop. A CML divide-by-8 and a SystemVerilog counter let a tester check band
+and trim.
 
 ```
         VDD                                                          VDDD
@@ -51,8 +52,8 @@ blocks as schematics with estimated wire loads and the lumped coil models.
 | coverage_gap_mismatch | 0 MHz | 0 MHz | all 8 samples at tt | extracted | met |
 | code_overlap | at least 30% | 61.83% (codes 15-16) | slow_hot | extracted | met |
 | code_overlap_mismatch | at least 30% | 65.02% (codes 31-32) | sample 3 | extracted | met |
-| startup, t90 | at most 40 ns | 13.872 ns | slow | extracted | met |
-| startup_core, t90 (core configuration) | at most 40 ns | 13.872 ns | slow | extracted | met |
+| startup, t90, code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 13.872 ns | slow | extracted | met |
+| startup_core, t90 (core configuration), code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 13.872 ns | slow | extracted | met |
 | buffer_swing, 80 fF a side | at least 400 mVpp | 520.4 mVpp | slow_hot | extracted | met |
 | lo_swing_whole | at least 400 mVpp | 561.3 mVpp | slow_hot | extracted | met |
 | spur_rejection | at least 20 dB | 39.80 dB | tt | extracted | met |
@@ -142,6 +143,7 @@ last detector change, which does not touch the LO load.
 | IBIAS | in | 20 uA drawn out of the pin by the chip's bias generator |
 | VTUNE | in | varactor control, 0.2 to 1.0 V |
 | BANK[5:0] | in | bank code, CMOS levels |
+| BAND | in | band select, CMOS level; low for 5.15 to 5.35 GHz, the band of every figure here; high selects the second band |
 | TRIM[3:0] | in | header trim, 8 is nominal |
 | TEST_EN | in | powers the divider, converter and counter |
 | LO_P, LO_N | out | to the mixer, 80 fF per side |

@@ -11,9 +11,10 @@ with a frequency counter lets a tester check band and trim on the production
 line.
 
 The macro runs from one 1.08 to 1.32 V supply (VDD) and a logic supply
-(VDDD) of the same range, over -40 to 85 C, on sg13_lv devices only. The
-oscillator core is a drawn cell of 120.00 x 117.72 um. The coil is a lumped
-model here and is placed by the integrator beside the core's top edge.
+(VDDD) of the same range, over -40 to 85 C, on sg13_lv transistors, with the
+kit's sg13_hv_svaricap as the varactor. The oscillator core is a drawn cell
+of 120.00 x 117.72 um. The coil is a lumped model here and is placed by the
+integrator beside the core's top edge.
 
 ## Block diagram
 
@@ -43,6 +44,7 @@ model here and is placed by the integrator beside the core's top edge.
 | IBIAS | in | 20 uA drawn out of the pin by the chip's bias generator |
 | VTUNE | in | varactor control, 0.2 to 1.0 V |
 | BANK[5:0] | in | bank code, CMOS levels; a higher code is a lower carrier |
+| BAND | in | band select, CMOS level; low for 5.15 to 5.35 GHz, the band of every figure here; high selects the second band |
 | TRIM[3:0] | in | core current, 8 slices always on plus TRIM; 8 is nominal |
 | TEST_EN | in | powers the divider, converter and counter |
 | LO_P, LO_N | out | differential LO to the mixer, 80 fF per side |
@@ -95,7 +97,7 @@ The figures come from these runs, both on 2026-12-25:
 | overlap of neighbouring codes | share of the wider range | 61.83 (slow_hot, codes 15-16) | 67.25 | 72.00 (fast) | % | extracted, A |
 | overlap of neighbouring codes, mismatch | 8 samples at tt | 65.02 (sample 3, codes 31-32) | | 68.08 | % | extracted, A |
 | tuning of code 32 | VTUNE 0.2 to 1.0 V | 35.2 (slow_hot) | 37.1 | 38.7 (fast) | MHz | extracted, A (coverage) |
-| start-up to 90% of final swing | 1 ns supply ramp | | | 13.872 (slow) | ns | extracted, A (startup) |
+| start-up to 90% of final swing | 1 ns supply ramp, code 32, VTUNE 0.6 V, TRIM 7 | | | 13.872 (slow) | ns | extracted, A (startup) |
 | swing after a TRIM step 7 to 8 | least envelope, share of the level before | 92.9 (slow) | | | % | extracted, A (startup) |
 | phase noise at 1 MHz, estimate | Leeson from tank Q and .noise | | -109.6 | | dBc/Hz | extracted, A (phasenoise) |
 
