@@ -124,14 +124,17 @@ bandflip:
 	@mkdir -p $(RECORDS)
 	$(SIGNOFF) sim records/records.toml bandflip --corner slow_hot --out $(RECORDS)/bandflip 2>&1 | tee $(RECORDS)/bandflip.log
 
-# each block's shortest bench at the crossings in both bands, and the divider path at slow
+# each block's shortest bench at the crossings in both bands, the divider path at slow, and the
+# whole circuit at band 1's highest carrier
 crossings: $(OWN_NETLIST)
 	@mkdir -p $(RECORDS)
 	( $(SIGNOFF) sim records/records.toml startup coverage buffer --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    --at band=0,1 --samples 0 -j $(JOBS) --out $(RECORDS)/crossings; \
 	  $(SIGNOFF) sim records/records.toml detector --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    --at carrier=5.25e9,5.95e9 -j $(JOBS) --out $(RECORDS)/crossings_detector; \
-	  $(SIGNOFF) sim records/records.toml detector --corner slow --out $(RECORDS)/crossing_slow ) 2>&1 | tee $(RECORDS)/crossings.log
+	  $(SIGNOFF) sim records/records.toml detector --corner slow --out $(RECORDS)/crossing_slow; \
+	  $(SIGNOFF) sim records/records.toml whole --corner $(subst $(space),$(comma),$(CROSSINGS)) \
+	    --at code=0 --at tune=1.0 -j $(JOBS) --out $(RECORDS)/crossings_whole ) 2>&1 | tee $(RECORDS)/crossings.log
 
 # all 64 codes in both bands, compared code by code with the coverage bench
 fullsweep:

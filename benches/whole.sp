@@ -10,31 +10,44 @@ rvdd vdd_source vdd 0.2
 vvddd vddd_source 0 pwl(0 0 0.1n 0 1.1n {vddd})
 rvddd vddd_source vddd 0.2
 
-* bias current out of the pin, following the supply
-ibias ibias 0 pwl(0 0 0.1n 0 1.1n 20u)
-rbias ibias 0 1meg
+* every control pin from a kit buffer on VDD
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* nominal code and control: BANK = 32, TRIM = 8, VTUNE = 0.6 V
-vhigh high_source 0 pwl(0 0 0.1n 0 1.1n {vdd})
-vtune tune_source 0 0.6
+* IBIAS sunk by an NMOS mirror, its reference following the supply
+iref vdd reference pwl(0 0 0.1n 0 1.1n 20u)
+xmreference reference reference 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xmbias ibias reference 0 0 sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u
+
+* VTUNE through 1 kohm with 2 pF at the pin
+.param tune = 0.6
+vtune tune_source 0 {tune}
 rtune tune_source vtune 1k
-rbank0 0 bank0 1k
-rbank1 0 bank1 1k
-rbank2 0 bank2 1k
-rbank3 0 bank3 1k
-rbank4 0 bank4 1k
-rbank5 high_source bank5 1k
+xtune_filter vtune 0 cap_cmim w=36.5u l=36.5u
 
-* BAND, low for band 1
+* BANK = CODE, 32 by default; TRIM = 8; BAND low for band 1; TEST_EN high
+.param code = 32
 .param band = 0
-vband band_source 0 pwl(0 0 1n {band * vdd})
-rband band_source band 1k
-
-rtrim0 0 trim0 1k
-rtrim1 0 trim1 1k
-rtrim2 0 trim2 1k
-rtrim3 high_source trim3 1k
-rtest high_source test_en 1k
+vbank0 bank0_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 1) - 2 * floor(code / 2))})
+vbank1 bank1_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 2) - 2 * floor(code / 4))})
+vbank2 bank2_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 4) - 2 * floor(code / 8))})
+vbank3 bank3_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 8) - 2 * floor(code / 16))})
+vbank4 bank4_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 16) - 2 * floor(code / 32))})
+vbank5 bank5_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 32) - 2 * floor(code / 64))})
+vband band_in 0 pwl(0 0 0.1n 0 1.1n {band * vdd})
+vlow low_in 0 0
+vhigh high_in 0 pwl(0 0 0.1n 0 1.1n {vdd})
+xbuffer_bank0 bank0 bank0_in vdd 0 sg13g2_buf_1
+xbuffer_bank1 bank1 bank1_in vdd 0 sg13g2_buf_1
+xbuffer_bank2 bank2 bank2_in vdd 0 sg13g2_buf_1
+xbuffer_bank3 bank3 bank3_in vdd 0 sg13g2_buf_1
+xbuffer_bank4 bank4 bank4_in vdd 0 sg13g2_buf_1
+xbuffer_bank5 bank5 bank5_in vdd 0 sg13g2_buf_1
+xbuffer_band band band_in vdd 0 sg13g2_buf_1
+xbuffer_trim0 trim0 low_in vdd 0 sg13g2_buf_1
+xbuffer_trim1 trim1 low_in vdd 0 sg13g2_buf_1
+xbuffer_trim2 trim2 low_in vdd 0 sg13g2_buf_1
+xbuffer_trim3 trim3 high_in vdd 0 sg13g2_buf_1
+xbuffer_test test_en high_in vdd 0 sg13g2_buf_1
 
 * circuit
 xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
@@ -114,10 +127,10 @@ altermod d.xdut.xvco.xcore.xvar.xv.dsubw tlevc=1
 shell iverilog -g2012 -o counter_cosim.vvp $ROOT/benches/counter_cosim.sv $ROOT/rtl/freq_counter.sv
 
 * XSPICE devices would cut trtol to 1 and slow every step, so keep the usual
-* trtol and cap the step at 3 ps. The carrier then reads 0.17% below a run
-* at 2 ps, which would take 11 minutes.
+* trtol and cap the step at 2 ps. A 3 ps step reads the carrier about 0.15%
+* low and makes the first divider stage look faster than it is at band 1's top.
 set xtrtol=7
-tran 3p 214n
+tran 2p 214n
 
 let t_done = -1
 meas tran t_done when v(a_done)=0.5 rise=1
