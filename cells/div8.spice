@@ -33,8 +33,10 @@ xr7 CLOCK3P CLOCKBIAS VSS rhigh w=0.5u l=45u
 xr8 CLOCK3N CLOCKBIAS VSS rhigh w=0.5u l=45u
 
 * third stage
-xd1 OUTN OUTP CLOCK3P CLOCK3N D1P D1N TEST_EN VBN VDD VSS cml_latch wclock=12u wdata=3u whold=6u rload=8.3u tail=7 wswitch=8u
-xd2 D1P D1N CLOCK3N CLOCK3P OUTP OUTN TEST_EN VBN VDD VSS cml_latch wclock=12u wdata=3u whold=6u rload=8.3u tail=7 wswitch=8u
+* The clock pair loads the coupling capacitors. At 12u it left about 0.39 Vpp
+* of clock, and a mismatch sample at slow_fast_rc ran free at a 1.4 GHz clock.
+xd1 OUTN OUTP CLOCK3P CLOCK3N D1P D1N TEST_EN VBN VDD VSS cml_latch wclock=8u wdata=3u whold=6u rload=8.3u tail=7 wswitch=8u
+xd2 D1P D1N CLOCK3N CLOCK3P OUTP OUTN TEST_EN VBN VDD VSS cml_latch wclock=8u wdata=3u whold=6u rload=8.3u tail=7 wswitch=8u
 
 * clock bias replica, off with TEST_EN low
 xm1 SINK VBN VSS VSS sg13_lv_nmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u

@@ -2,11 +2,14 @@
 .subckt div_preamp INP INN OUTP OUTN VBN VDD VSS
 
 * pair and loads
-xm1 DN INP TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xm2 DP INN TAIL VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
-xr1 VDD DN VSS rppd w=1u l=5.5u
-xr2 VDD DP VSS rppd w=1u l=5.5u
-xm3 TAIL VBN VSS VSS sg13_lv_nmos w=24u l=0.5u ng=6 as=5.76p ad=4.56p ps=34.88u pd=26.28u
+* Sized for bandwidth into the first latch's clock, about 380 mVpp at 5.9 GHz
+* at slow_hot. With half the current and twice the loads it was 280 mVpp, and
+* the first stage stopped following near 5.65 GHz.
+xm1 DN INP TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xm2 DP INN TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+xr1 VDD DN VSS rppd w=1u l=2.75u
+xr2 VDD DP VSS rppd w=1u l=2.75u
+xm3 TAIL VBN VSS VSS sg13_lv_nmos w=48u l=0.5u ng=12 as=10.32p ad=9.12p ps=61.16u pd=52.56u
 
 * coupling into the first latch clock
 xcp OUTP DP cap_cmim w=8u l=8u
@@ -23,8 +26,11 @@ xr3 SOURCE VSS VSS rppd w=0.5u l=20u
 
 * Without an LO the first stage would ring as a ring oscillator. STOP then
 * steers all of 20 uA through the offset resistor, which holds the first
-* latch's clock about 0.4 V apart so the divider stops in one state.
-xr4 BIASP BIASN VSS rppd w=0.5u l=40u
+* latch's clock about 0.45 V apart so the divider stops in one state. Near
+* its threshold the comparator can sit between states for a step of the
+* detector bench, and at 40u the part of the offset left then (190 mV at
+* slow) let the first stage toggle under this clock drive.
+xr4 BIASP BIASN VSS rppd w=0.5u l=50u
 xm8 BIASN STOP STEER VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm9 BIASP RUN STEER VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm10 STEER VBN VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
