@@ -134,7 +134,7 @@ crossings: $(OWN_NETLIST)
 	    --at carrier=5.25e9,5.95e9 -j $(JOBS) --out $(RECORDS)/crossings_detector; \
 	  $(SIGNOFF) sim records/records.toml detector --corner slow --out $(RECORDS)/crossing_slow; \
 	  $(SIGNOFF) sim records/records.toml whole --corner $(subst $(space),$(comma),$(CROSSINGS)) \
-	    --at code=0 --at tune=1.0 -j $(JOBS) --out $(RECORDS)/crossings_whole ) 2>&1 | tee $(RECORDS)/crossings.log
+	    -j $(JOBS) --out $(RECORDS)/crossings_whole ) 2>&1 | tee $(RECORDS)/crossings.log
 
 # all 64 codes in both bands, compared code by code with the coverage bench
 fullsweep:

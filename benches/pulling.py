@@ -3,7 +3,6 @@
 
 import math
 import os
-import resource
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -219,25 +218,12 @@ def main():
         for process, _, _ in jobs.values():
             process.kill()
 
-    failed = False
-    for band in BANDS:
-        try:
-            printed = figures(free[band], tones[band], pulled(pulled_data(band), tones[band]), suffix(band))
-        except MeasureError as error:
-            print(f"{TAG}: band {band}: failure: {error}")
-            failed = True
-            continue
-        for name, value in printed.items():
-            print(f"{name} = {value}")
-
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{TAG}: {(usage.ru_utime + usage.ru_stime) / 60:.1f} CPU minutes in all")
-    return 1 if failed else 0
+    return command.print_figures(
+        TAG, [(f"band {band}",
+               lambda band=band: figures(free[band], tones[band], pulled(pulled_data(band), tones[band]),
+                                         suffix(band)))
+              for band in BANDS], (MeasureError,))
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (MeasureError, SimulationError, OSError) as error:
-        print(f"{TAG}: failure: {error}")
-        sys.exit(1)
+    command.run(main, TAG, (MeasureError,))

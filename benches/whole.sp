@@ -1,5 +1,8 @@
 kultank whole circuit from a supply ramp, test counter through d_cosim
 
+* Run by benches/whole.py, which adds the models and cells and sets code and
+* tune for each of its points.
+
 * the VCO's upper levels, above the drawn core
 .include $ROOT/cells/vco.spice
 .include $ROOT/cells/kultank.spice
@@ -24,7 +27,7 @@ vtune tune_source 0 {tune}
 rtune tune_source vtune 1k
 xtune_filter vtune 0 cap_cmim w=36.5u l=36.5u
 
-* BANK = CODE, 32 by default; TRIM = 8; BAND low for band 1; TEST_EN high
+* BANK = code; TRIM = 8; BAND low for band 1; TEST_EN high
 .param code = 32
 .param band = 0
 vbank0 bank0_in 0 pwl(0 0 0.1n 0 1.1n {vdd * (floor(code / 1) - 2 * floor(code / 2))})

@@ -22,8 +22,8 @@ def first(values, what):
     return float(values[0])
 
 
-def main(path=None):
-    path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.data")
+def figures(path):
+    """Summary line and figures of one run's whole.data."""
     columns = strictly_increasing(read_wrdata(path))
     time = column(columns, "time")
     lo = column(columns, "lo")
@@ -53,11 +53,19 @@ def main(path=None):
     if len(inside) < 10:
         raise MeasureError("fewer than ten LO periods inside the gate")
 
-    print(f"whole: COUNT {result}, PASS {int(passed[-1] > 0.5)}, gate {t_gate * 1e9:.3f} ns, "
-          f"expected count {expected:.3f}")
-    print(f"f_ghz = {carrier / 1e9:.5f}")
-    print(f"count_error = {abs(result - expected):.4f}")
-    print(f"swing_mvpp = {inside.min() * 1e3:.1f}")
+    summary = (f"COUNT {result}, PASS {int(passed[-1] > 0.5)}, gate {t_gate * 1e9:.3f} ns, "
+               f"expected count {expected:.3f}")
+    return summary, {"f_ghz": f"{carrier / 1e9:.5f}",
+                     "count_error": f"{abs(result - expected):.4f}",
+                     "swing_mvpp": f"{inside.min() * 1e3:.1f}"}
+
+
+def main(path=None):
+    path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.data")
+    summary, printed = figures(path)
+    print(f"whole: {summary}")
+    for name, value in printed.items():
+        print(f"{name} = {value}")
 
 
 if __name__ == "__main__":

@@ -27,10 +27,11 @@ xr3 SOURCE VSS VSS rppd w=0.5u l=20u
 * Without an LO the first stage would ring as a ring oscillator. STOP then
 * steers all of 20 uA through the offset resistor, which holds the first
 * latch's clock about 0.45 V apart so the divider stops in one state. Near
-* its threshold the comparator can sit between states for a step of the
-* detector bench, and at 40u the part of the offset left then (190 mV at
-* slow) let the first stage toggle under this clock drive.
-xr4 BIASP BIASN VSS rppd w=0.5u l=50u
+* its threshold the comparator can sit between states, and leaves part of
+* the offset: at 40u, 190 mV at slow let the first stage toggle under this
+* clock drive; at 50u, 59 mV at ff with slow passives kept a 580 mVpp start
+* from dividing.
+xr4 BIASP BIASN VSS rppd w=0.5u l=45u
 xm8 BIASN STOP STEER VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm9 BIASP RUN STEER VSS sg13_lv_nmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xm10 STEER VBN VSS VSS sg13_lv_nmos w=2u l=0.5u as=0.68p ad=0.68p ps=4.68u pd=4.68u
