@@ -56,9 +56,10 @@ xbuffer_test test_en high_in vdd 0 sg13g2_buf_1
 xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 trim3
 + ibias test_en lo_p lo_n clk_div vdd vddd 0 kultank
 
-* The core starts from its own noise: the tank's thermal noise from .noise,
-* as a seeded current of 20 ps Gaussian steps (sigma 1.52 uA) across the tank.
-inoise xdut.tankn xdut.tankp trrandom(2 20p 0 1.52u)
+* A 100 ps kick across the tank starts the core. A noise source of 20 ps
+* steps put a breakpoint every 20 ps, which cost 139k timepoints against
+* 107k; the start from noise is the startup bench's.
+ikick xdut.tankn xdut.tankp pwl(0 0 3n 0 3.05n 10u 3.1n 0)
 
 * Kick every latch once VBN is up: the latch loads are equal, so a noiseless run would stay balanced
 ikick_a1 xdut.xvco.xdivider.a1n xdut.xvco.xdivider.a1p pwl(0 0 15n 0 15.05n 20u 15.1n 0)
