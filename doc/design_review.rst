@@ -12,7 +12,8 @@ fresh reading of the specification, the plan and a list of the drawing's
 departures from the plan gave rows D1 to D6; it read no sources and ran
 nothing, and its estimates are its own. The plan's section on the second band
 was then read by one fresh reviewer, which gave rows 22 to 24, and a read of
-the landed design with one timed run gave rows 25 and 26.
+the landed design with one timed run gave rows 25 and 26. Row 27 came from
+the whole circuit run at band 1's highest carrier.
 
 .. list-table::
    :header-rows: 1
@@ -332,6 +333,13 @@ the landed design with one timed run gave rows 25 and 26.
        trunks are not crossed. They run 10 um apart over the pair.
      - The budget record; spur_rejection and spur_rejection_band2. The loop
        is in no simulation (signoff/pending, core-tank-loop).
+   * - 27
+     - At slow_hot, code 0 and VTUNE 1.0 V, the first /2 stopped following
+       near 5.65 GHz: COUNT 68 against 70.93.
+     - major
+     - Pre-amp at twice the current; third stage's clock pair 8u; offset
+       resistor 45u.
+     - Rows count_whole_top at every corner and count_whole_top_crossings.
    * - D1
      - The bank has no ring of dummy capacitors and its 64th site is empty,
        so edge etch and density errors fall on the edge units; a systematic

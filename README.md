@@ -27,23 +27,27 @@ and trim.
 ```
 
 Every analog block is transistors, and the oscillator core (pairs, header,
-varactor, fixed capacitors and bank) is drawn and extracted. A Verilog-A
-phase-domain model takes its parameters from block runs and is compared
-with the transistors on the lock range. The counter has a self-checking
-bench around an oscillator model, a reset test in Icarus and a run through
-the kit's stock OpenROAD flow. doc/datasheet.md gives every figure with its
-minimum, typical and maximum over the corners. Every row of the specification is
-met. The plan's budgets and drawing items that are not met stand in
-`signoff/pending`.
+varactor, band capacitor and bank) is drawn and extracted. A Verilog-A
+phase-domain model takes its parameters from block runs and is compared with
+the transistors on the lock range. The counter has a self-checking bench
+around an oscillator model, a reset test in Icarus and a run through the
+kit's stock OpenROAD flow. doc/datasheet.md gives every figure with its
+minimum, typical and maximum over the corners. Every row of the
+specification is met in the runs below. The plan's budgets and drawing items
+that are not met stand in `signoff/pending`.
 
 ## Results
 
-The figures below follow the datasheet. Each is from one `.ci/run` on a
-clean clone of commit 00cebcb (2026-12-25, 48 minutes on 8 cores), in which
-`signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both
-ended SIGNOFF PASS and every planted fault was caught. Every bench that holds
-the core simulates our own extraction of the drawn core, with the other
-blocks as schematics with estimated wire loads and the lumped coil models.
+The figures below follow the datasheet. Most are from one `.ci/run` on a
+clean clone of commit 00cebcb (run A, 2026-12-25, 48 minutes on 8 cores), in
+which `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml`
+both ended SIGNOFF PASS and every planted fault was caught; the core has
+been redrawn since. The whole-circuit rows are from the clean-clone run of
+commit 302576c (run C, 2026-12-26), which was stopped before its verdict,
+and power, buffer_swing and startup_core from `signoff sim` on commit
+3bde809 (run D); the datasheet lists the runs. Every bench that holds the
+core simulates our own extraction of the drawn core, with the other blocks
+as schematics with estimated wire loads and the lumped coil models.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
@@ -53,13 +57,14 @@ blocks as schematics with estimated wire loads and the lumped coil models.
 | code_overlap | at least 30% | 61.83% (codes 15-16) | slow_hot | extracted | met |
 | code_overlap_mismatch | at least 30% | 65.02% (codes 31-32) | sample 3 | extracted | met |
 | startup, t90, code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 13.872 ns | slow | extracted | met |
-| startup_core, t90 (core configuration), code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 13.872 ns | slow | extracted | met |
-| buffer_swing, 80 fF a side | at least 400 mVpp | 520.4 mVpp | slow_hot | extracted | met |
-| lo_swing_whole | at least 400 mVpp | 561.3 mVpp | slow_hot | extracted | met |
+| startup_core, t90 (core configuration), code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 14.485 ns (D) | slow | extracted | met |
+| buffer_swing, 80 fF a side | at least 400 mVpp | 481.9 mVpp (D) | slow_hot | extracted | met |
+| lo_swing_whole | at least 400 mVpp | 528.0 mVpp (C) | slow_hot | extracted | met |
 | spur_rejection | at least 20 dB | 39.80 dB | tt | extracted | met |
 | single_loop_unlocked, beat | at least 1 MHz | 15.383 MHz | tt | extracted | met |
-| power | at most 16 mW | 8.659 mW | tt | extracted | met |
-| count_whole | at most 1 count | 0.388 counts | tt | extracted | met |
+| power | at most 16 mW | 8.944 mW (D) | tt | extracted | met |
+| count_whole | at most 1 count | 0.663 counts (C) | slow | extracted | met |
+| count_whole_top, code 0, VTUNE 1.0 V (project's row) | at most 1 count | 0.136 counts (C) | slow | extracted | met |
 | lock_range_model | at most 20% | 3.91% (11.26 MHz transistors, 10.82 MHz model) | tt | model and extracted | met |
 | model_coverage_gap, model_code_overlap (project's rows) | 0 MHz, at least 30% | 0 MHz, 68.12% | tt | model | met |
 | count_logic | at most 1 count | 0.9 counts | | RTL | met |
@@ -84,7 +89,7 @@ model-lockrange`, with `pip install -e ".[plot]"`.
 
 ![vco_core](doc/vco_core.png)
 
-The core is 120.00 x 117.72 um with TANKP and TANKN on TopMetal2 at the top
+The core is 120.00 x 117.68 um with TANKP and TANKN on TopMetal2 at the top
 edge, where the coil lands. `make layout` draws it with klayout.db and the
 kit's PCells (layout/vco_core.py with one script each for the pairs, bank and
 header), and the picture above is generated from that GDS by layout/plot.py.
@@ -101,36 +106,39 @@ the schematic has them and the varicap put back. From that extraction
 
 | budget | plan | extracted |
 |---|---|---|
-| area | 120 x 120 um | 120.00 x 117.72 um |
-| tank wiring, differential | 20 fF | 50.9 fF, taken off the fixed capacitor |
-| tank wiring, a side to ground with twice the cross term | 40 fF | 99.0 fF (TANKP), 104.7 fF (TANKN) |
+| area | 120 x 120 um | 120.00 x 117.68 um |
+| tank wiring, differential | 20 fF | 40.4 fF |
+| tank wiring, a side to ground with twice the cross term | 40 fF | 78.5 fF (TANKP), 83.3 fF (TANKN) |
 | bank step | 1.75 fF | 1.413 fF (schematic 1.598 fF) |
-| carry steps against the mean step | within 0.5% | 0.9930 (7 to 8) to 1.0065 (15 to 16) |
+| carry steps against the mean step | within 0.5% | 0.9929 (7 to 8) to 1.0064 (15 to 16) |
 
-The fixed capacitor is sized on the extracted core. The schematic core alone
-holds 171.3 fF at code 0 against 235.1 fF extracted (tankcap bench at tt), so
-it is not a model of the band.
+The band capacitor is sized on the extracted core. The schematic core alone
+holds 182.45 fF at code 0 and 0.6 V against 235.81 fF extracted (tankcap
+bench at tt), so it is not a model of the band.
 
 ## Records
 
 These make targets run outside CI and leave their logs in build/records. The
-design notes give every figure. The model targets ran on commit 376da62 and
-say in their output that their figures come from the model. The last runs were on the extracted core of
-this layout. The coverage mismatch, full-sweep, late-read and crossing runs
-were taken before the coverage bench's read moved from 2.5 to 3.5 ns after a
-code step, and the crossings' start-up, coverage and buffer runs before the
-last detector change, which does not touch the LO load.
+design notes give every figure. The coverage, sweep, late-read, sizing,
+budget, band-change and model-tuning records and the crossings' start-up,
+coverage and buffer runs were taken on the redrawn core (commit 47d3877),
+before the divider's pre-amp was doubled. The detector records and the
+crossings' detector runs are on the divider of commit 302576c, the whole
+circuit at the crossings on that of a6d7cfe, whose offset resistor (50u
+against 45u) carries no current once the detector releases. The model's
+lock range against level is from commit 376da62.
 
 | target | what it runs | result |
 |---|---|---|
-| `make coverage-mismatch` | coverage with 8 mismatch samples at slow_hot | gap 0 MHz, least overlap 59.42% |
-| `make fullsweep` | all 64 codes at both control ends, each read after it has settled, at tt, slow_hot and fast, compared with the coverage bench | gap 0 MHz, least overlap 61.90% (slow_hot), within 1 MHz of the coverage bench |
-| `make lateread` | 31 to 32 and 32 to 31 at slow_hot, read at the coverage bench's window and 300 ns later | largest shift -0.76 MHz |
-| `make sizing` | start-up gain at code 0, VTUNE 1.0 V | 2.36 at slow_hot, 3.11 to 3.85 elsewhere |
-| `make detector` | LO swing stepped through 150 to 450 mVpp and back, at tt, slow, slow_hot and fast, on the schematic blocks from the buffer on (the bench has no core) | no stray step at tt, slow and fast; 2 at slow_hot, at the release and hold (pending) |
-| `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.08 V, and the passives opposite the transistors | core rows hold at every crossing (least overlap 64.16%, least swing 511.4 mVpp, slowest t90 13.61 ns); the detector misses at slow_fast_rc and fast_slow_rc (pending) |
+| `make coverage-mismatch` | coverage with 8 mismatch samples, band 1 at slow_hot and band 2 at fast | no gap in any sample; least overlap 59.39% (band 1) and 69.73% (band 2) |
+| `make fullsweep` | all 64 codes in both bands at both control ends, each read after it has settled, at tt, slow_hot and fast, compared with the coverage bench | gap 0 MHz, least overlap 61.69% (band 2, slow_hot), within 1.37 MHz of the coverage bench |
+| `make lateread` | 31 to 32 and 32 to 31 at slow_hot in both bands, read at the coverage bench's window and 300 ns later | largest shift -0.296 MHz |
+| `make sizing` | start-up gain at code 0, VTUNE 1.0 V, both bands | 2.19 in band 1 at slow_hot (pending), 2.63 in band 2 there, 3.00 to 4.16 elsewhere |
+| `make bandflip` | BAND raised and lowered while the core runs, slow_hot, code 32 | 5.1369 and 5.4410 GHz before and after; least envelope 69.8% going back to band 1 |
+| `make detector` | LO swing stepped through 150 to 450 mVpp and back on the schematic blocks from the buffer on (the bench has no core): at 5.25 GHz at tt, slow, slow_hot and fast, and at 5.95 GHz at slow_hot and fast | at 5.25 GHz no stray step at tt, slow and fast and 1 at slow_hot (pending); at 5.95 GHz the first stage runs free at slow_hot (pending) |
+| `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.08 V, and the passives opposite the transistors, and the whole circuit at band 1's top | band 1's core rows hold at every crossing (least overlap 64.80%, least swing 500.5 mVpp, slowest t90 13.97 ns), and the whole circuit counts within 0.30 of the carrier at code 0 and VTUNE 1.0 V; band 2's top misses at fast_slow_rc, and the detector at slow_fast_rc and fast_slow_rc (pending) |
 | `make budget` | area, tank wiring and carry steps from the extraction | the table above |
-| `make model-tuning` | the model's 64 codes over VTUNE at each corner, its parameters from block runs there | gap 0 MHz at every corner, least overlap 63.38% (slow_hot, codes 0-1) |
+| `make model-tuning` | the model's 64 codes over VTUNE in both bands at each corner, its parameters from block runs there | gap 0 MHz at every corner, least overlap 63.71% (band 2, slow_hot) |
 | `make model-lockrange` | the model's lock range of the single loop against the aggressor's level, tt | 2.71 to 43.29 MHz from 25 to 400 mV, 108 MHz/V |
 | `make flow` | the counter's flow and timing, as the flow bench, in build/flow | as the flow rows |
 
@@ -207,12 +215,13 @@ flow scripts in FLOW_HOME, Magic, Netgen, KLayout, signoff and the IHP kit
 under PDK_ROOT):
 
 ```
-make whole    # draws and extracts the core, then runs the whole circuit at tt from a supply ramp
+make whole    # draws and extracts the core, then the whole circuit at tt, at code 32 and at band 1's top
 make test     # Python tests, kit rules, extraction, then signoff run on each configuration
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs make, rsync and
-git and the Python package with its test extra). The last full run took 48
-minutes on 8 cores against the plan's 30 (design notes, CI time). The records run with `make records`, and
+git and the Python package with its test extra). The last full run here
+took 48 minutes on 8 cores against the plan's 30; the whole circuit at band
+1's top has since made it longer (design notes, CI time). The records run with `make records`, and
 the datasheet's plots with `pip install -e ".[plot]"` and `make plots` after
 a sign-off run and `make model-lockrange`.

@@ -80,46 +80,48 @@ loads. "Model" is the Verilog-A phase-domain model with its parameters from
 block runs at the same corner. "RTL" and "routed" are the counter's
 SystemVerilog and its routed netlist.
 
-The figures come from these runs, both on 2026-12-25:
+The figures come from these runs:
 
 | run | what was run |
 |---|---|
-| A | `.ci/run` on a clean clone of commit 00cebcb, 48 minutes on 8 cores. `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, with every planted fault caught. |
+| A | `.ci/run` on a clean clone of commit 00cebcb, 2026-12-25, 48 minutes on 8 cores. `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, with every planted fault caught. The core has been redrawn since, and its figures here have not been taken again. |
 | B | `make model-lockrange` and `make model-tuning` on commit 376da62, records of the model outside CI |
+| C | `.ci/run` on a clean clone of commit 302576c, 2026-12-26: the whole circuit at code 32 and at band 1's top at the four corners, starting from tank noise. The run was stopped after 98 minutes; runs stopped at their time-outs left it without a verdict (design notes, CI time). |
+| D | `signoff sim` on commit 3bde809, 2026-12-27: power at tt, the buffer at slow_hot, the dead core at tt, startup_core at slow (core configuration), and the whole circuit, started by a kick across the tank, at slow and slow_hot |
 
 ### Oscillator
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| carrier | code 32, VTUNE 0.6 V | 5.171 (slow_hot) | 5.231 | 5.273 (fast) | GHz | extracted, A (whole) |
+| carrier | code 32, VTUNE 0.6 V | 5.166 (slow_hot) | 5.231 | 5.270 (fast) | GHz | extracted, C (whole) |
 | band of all codes | VTUNE 0.2 to 1.0 V | 4.765 (slow_hot) | 4.865 to 5.651 | 5.651 (tt) | GHz | extracted, A (coverage) |
 | gap in 5.10 to 5.40 GHz | every code and VTUNE | | 0 | 0 | MHz | extracted, A (corners and mismatch) |
 | overlap of neighbouring codes | share of the wider range | 61.83 (slow_hot, codes 15-16) | 67.25 | 72.00 (fast) | % | extracted, A |
 | overlap of neighbouring codes, mismatch | 8 samples at tt | 65.02 (sample 3, codes 31-32) | | 68.08 | % | extracted, A |
 | tuning of code 32 | VTUNE 0.2 to 1.0 V | 35.2 (slow_hot) | 37.1 | 38.7 (fast) | MHz | extracted, A (coverage) |
-| start-up to 90% of final swing | 1 ns supply ramp, code 32, VTUNE 0.6 V, TRIM 7 | | | 13.872 (slow) | ns | extracted, A (startup) |
-| swing after a TRIM step 7 to 8 | least envelope, share of the level before | 92.9 (slow) | | | % | extracted, A (startup) |
+| start-up to 90% of final swing | 1 ns supply ramp, code 32, VTUNE 0.6 V, TRIM 7 | | | 14.485 (slow) | ns | extracted, D (startup_core) |
+| swing after a TRIM step 7 to 8 | least envelope, share of the level before | 91.45 (slow) | | | % | extracted, D (startup_core) |
 | phase noise at 1 MHz, estimate | Leeson from tank Q and .noise | | -109.6 | | dBc/Hz | extracted, A (phasenoise) |
 
 The tank swings about 1.8 Vpp differential at slow. The phase noise is an
 estimate by Leeson's formula, since ngspice has no periodic noise analysis and
 its devices are silent in transient.
 
-The carriers are read from transients at a 2 ps step (3 ps in the whole
-circuit). A scratch coverage run at tt with a 3 ps step read every code 7 to
-10 MHz below the 2 ps run, so the figures above may sit a few MHz below the
-converged carrier. The band's margin to 5.10 and 5.40 GHz is over 250 MHz.
-The pulling and lockrange benches integrate at 10 ps by the trapezoidal rule
-to afford their long runs, and read their carriers about 35 MHz lower. Each
-places its tones from its own carrier, so the 20 MHz offsets hold.
+The carriers are read from transients at a 2 ps step. A scratch coverage run
+at tt with a 3 ps step read every code 7 to 10 MHz below the 2 ps run, so
+the figures above may sit a few MHz below the converged carrier. The band's
+margin to 5.10 and 5.40 GHz is over 250 MHz. The pulling and lockrange
+benches integrate at 10 ps by the trapezoidal rule to afford their long
+runs, and read their carriers about 35 MHz lower. Each places its tones from
+its own carrier, so the 20 MHz offsets hold.
 
 ### LO output
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| LO swing, differential | 80 fF a side, codes 0 and 63 at the control's ends | 520.4 (slow_hot) | 657.4 | 680.5 (fast) | mVpp | extracted, A (buffer) |
-| LO swing, whole circuit | test path on, code 32, 0.6 V | 561.3 (slow_hot) | 662.4 | 682.4 (fast) | mVpp | extracted, A (whole) |
-| carrier shift when TEST_EN toggles | codes 0 and 63 | | 0.110 | 0.291 (slow_hot) | MHz | extracted, A (buffer) |
+| LO swing, differential | 80 fF a side, codes 0 and 63 at the control's ends | 481.9 (slow_hot) | 657.4 | 680.5 (fast) | mVpp | extracted, A (buffer); slow_hot from D |
+| LO swing, whole circuit | test path on, code 32, 0.6 V | 528.0 (slow_hot) | 680.7 | 751.2 (fast) | mVpp | extracted, C (whole) |
+| carrier shift when TEST_EN toggles | codes 0 and 63 | | 0.110 | 0.369 (slow_hot) | MHz | extracted, A (buffer); slow_hot from D |
 
 ### Pulling
 
@@ -140,16 +142,17 @@ The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| total | test path on, tt | | 8.659 | | mW | extracted, A (power) |
-| VDD | core, buffer, pre-amp, divider, bias | | 7.345 | | mW | extracted, A (power) |
-| VDDD, converter | | | 0.245 | | mW | schematic, A (power) |
-| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.070 | | mW | gate netlist, A (power) |
+| total | test path on, tt | | 8.944 | | mW | extracted, D (power) |
+| VDD | core, buffer, pre-amp, divider, bias | | 7.628 | | mW | extracted, D (power) |
+| VDDD, converter | | | 0.245 | | mW | schematic, D (power) |
+| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.071 | | mW | gate netlist, D (power) |
 
 ### Test mode
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| count against the carrier | whole circuit, REF_CLK 100 MHz, WINDOW 10 | 0.092 (fast) | 0.388 | 0.388 (tt) | counts | extracted, A (whole) |
+| count against the carrier | whole circuit, code 32, VTUNE 0.6 V, REF_CLK 100 MHz, WINDOW 10 | 0.129 (fast) | 0.611 | 0.663 (slow) | counts | extracted, C (whole) |
+| count against the carrier | the same at band 1's highest carrier, code 0, VTUNE 1.0 V | 0.031 (tt) | 0.031 | 0.136 (slow) | counts | extracted, C (whole) |
 | count against the carrier | logic bench | | | 0.9 | counts | RTL, A (counter) |
 | logic bench failures | | | | 0 of 41 cases | | RTL, A (counter) |
 | unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, A (counter) |
@@ -157,6 +160,13 @@ The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
 | worst slack | slow Liberty, 5% derate | 0.1048 | | | ns | routed, A (flow) |
 | worst slack | fast Liberty, 5% derate | 0.1103 | | | ns | routed, A (flow) |
 | route violations | | | | 0 | | routed, A (flow) |
+
+Run C started the core from tank noise. The whole bench now starts it with a
+kick (run D). At slow_hot the carrier at code 32 reads 5.1644 GHz, 1.4 MHz
+below run C, and COUNT is 65 against 64.554 at code 32 and 70 against 70.914
+at code 0 and 1.0 V, where run C counted 71; at slow the errors are 0.355
+and 0.160 counts. Each count is the exact count rounded, as the test mode
+below explains.
 
 ## Model
 
@@ -272,24 +282,30 @@ over VTUNE is about 37 MHz at tt, about 380 counts at the window above.
 
 ## Open items
 
-Every row of the specification is met in run A. These items of
-the plan's budgets and of the drawing stay open, each with its best figure.
-None changes a row of the specification.
+Every row of the specification was met in run A, and every row that runs C
+and D took again is met there; run C ended without a verdict (CI time in the
+table). These items of the plan's budgets and of the drawing stay open, each
+with its best figure. None changes a row of the specification. Band 2 (BAND
+high) is not characterised here; its open items are in signoff/pending.
 
 | item | plan | best figure |
 |---|---|---|
-| pair start-up gain, code 0, slow_hot | 2.5 | 2.36 on the extracted core; the startup row holds at 13.872 ns |
-| bank unit loss | 1 uS | 1.7 uS on at tt, 3.1 uS for an off unit's pull |
+| pair start-up gain, code 0, slow_hot | 2.5 | 2.19 on the extracted core (records); startup_core holds at 14.485 ns (D) |
+| bank unit loss | 1 uS | 1.7 uS on at tt, 2.9 uS at slow_hot, 3.1 uS for an off unit's pull |
 | bias current | 0.2 mA | about 0.4 mA |
-| pre-amp current | 0.3 mA | 0.347 mA at tt |
-| extracted carry steps against the mean step | within 0.5% | 0.9930 (7 to 8) and 1.0065 (15 to 16) |
-| tank wiring, differential | 20 fF | 50.9 fF, taken off the fixed capacitor; sides differ by 5.7 fF |
+| pre-amp current | 0.3 mA | 0.594 mA at tt (scratch run), the first divider stage's clock at band 1's top |
+| extracted carry steps against the mean step | within 0.5% | 0.9929 (7 to 8) and 1.0064 (15 to 16) |
+| tank wiring, differential | 20 fF | 40.4 fF; sides differ by 4.8 fF |
+| band switch | Q of the bank unit, 47 at tt | Q about 22 at tt and 14.5 at slow_hot |
 | bank dummy ring | a ring of dummy units | none, and the 64th site is empty |
 | tank lines | no loop | the two TopMetal lines form an open loop down the bank whose coupling to the amplifier is not modelled |
-| LO detector at slow_hot and at two crossings | clk_div either the LO / 8 or static | 2 stray steps at slow_hot, 3 at ss with fast passives; no release below 435 mVpp at ff with slow passives |
-| CI time | 30 minutes | 48 minutes on 8 cores (run A) |
+| LO detector at slow_hot and at two crossings | clk_div either the LO / 8 or static | 1 stray step at slow_hot and 1 at ss with fast passives; no release below 433 mVpp at ff with slow passives (records) |
+| CI time | 30 minutes | 48 minutes on 8 cores in run A; run C stopped after 98 minutes, its time-outs too short for the load (design notes, CI time) |
 
-The LO detector items matter only to the test mode. A dead core leaves
-clk_div static and a running core divides at every corner and crossing run.
-The misses lie at LO swings from 155 to 435 mVpp, below the 511 mVpp of any
-running core, where clk_div can be neither static nor the LO / 8.
+The LO detector items concern the test mode only. They lie at LO swings
+from 155 to 433 mVpp, below the 481.9 mVpp of a running core (D), where
+clk_div can be neither static nor the LO / 8. A dead core leaves clk_div
+static. In band 1 the whole circuit counts within one count of its carrier
+at code 32 and VTUNE 0.6 V and at band 1's highest carrier, code 0 and
+VTUNE 1.0 V, at every corner (run C) and at the three crossings (records in
+the design notes).

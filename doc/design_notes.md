@@ -1033,6 +1033,121 @@ cover 4.75 to 6.05 GHz at every corner at this drive, so the count of band
 mended; signoff/pending lists it (divider-band2). A first stage whose loads
 follow BAND, or more clock swing from the pre-amp, are the ways we see.
 
+## Band 1's top through the divider
+
+**The count was wrong at band 1's upper codes at slow_hot.** The whole
+circuit at code 0 and VTUNE 1.0 V (extracted core, every control pin from a
+kit buffer, IBIAS from an NMOS mirror, 2 pF at VTUNE, 2 ps step) read COUNT
+68 against 70.93 at slow_hot (carrier 5.675 GHz), and COUNT 92 against 73.18 at
+the slow_fast_rc crossing (5.854 GHz). The whole bench had run code 32 only,
+at 5.17 GHz at slow_hot, and its 3 ps step read the carrier about 8 MHz low
+and hid the fault: at 3 ps the same case counted within 0.84 of the carrier.
+The whole bench now runs at 2 ps with those pin drives, and the row
+count_whole_top holds code 0 at VTUNE 1.0 V at every corner; the records
+hold it at the crossings (count_whole_top_crossings).
+
+The test path alone (bias, buffer, pre-amp, div8 and converter from a
+1.49 Vpp tank tone through 50 ohm a side, 80 fF of LO load, 80 ns at 2 ps,
+scratch runs) showed where the first /2 stage gave up. At slow_hot it divided
+by 8 at 5.60 GHz, only from 60 ns on at 5.64 GHz, and read 8.49 at 5.68 and
+9.87 at 5.87 GHz; one of 8 mismatch samples read 8.72 at 5.60 GHz. At
+slow_fast_rc it divided at 5.68 GHz and read 6.44 at 5.87 GHz. Two things
+limited it at 1.08 V and 85 C. The pre-amp passed only about 280 mVpp of
+the 580 mVpp LO to the first latch's clock at 5.6 GHz, and that latch's
+tail mirror sat at 0.09 V, in triode.
+
+Attempts, each on the test path at slow_hot and slow_fast_rc (carrier over
+clk_div):
+
+| change | slow_hot | slow_fast_rc | result |
+|---|---|---|---|
+| first-stage loads 3.2u at tail 18, or 3.1u at tail 22 | 10.33 and 8.50 at 5.64 GHz | | worse |
+| first-stage hold pair 8u to 6u | 9.03 at 5.87 GHz | 5.02 at 5.68 GHz | worse |
+| first stage without its tail mirror, clock level from an undegenerated replica | 10.01 at 5.68 GHz | 5.89 at 5.87 GHz | worse |
+| first stage without its enable switch | 9.98 at 5.87 GHz | 6.36 at 5.87 GHz | no help |
+| pre-amp at 1.5 and 2 times the current with shorter loads | 9.82 and 9.29 at 5.87 GHz | 6.60 and 8.00 at 5.87 GHz | not enough |
+| clock level raised (replica degeneration 20u to 30u and 35u) with a larger pre-amp | divides to 5.95 GHz | divides to 6.0 GHz | left out: the detector's stray steps at slow_fast_rc went from 3 to 10 |
+| pre-amp at twice the current and half the loads, third stage's clock pair 12u to 8u, offset resistor 40u to 50u | divides to 5.90 GHz | divides to 5.90 GHz | taken, with the offset resistor at 45u |
+
+The raised clock level made the first latch faster at slow_fast_rc, where
+the low-ohmic loads already make it fast, so at 5.25 GHz it needed 346 mVpp
+of LO to divide against about 272 before. The bench that judged it was the
+detector bench, and the change was left out.
+
+The larger pre-amp (8u pair, 2.75u loads, 0.48 mA tail) gives the first
+latch about 380 mVpp of clock at 5.9 GHz at slow_hot. Two more faults then
+showed. In one mismatch sample at slow_fast_rc the third stage divided by 1.5
+to 1.75 at a 1.4 GHz clock, already on the old design at 5.60 GHz: its 12u
+clock pair loaded the coupling capacitors so that the clock reached only
+about 0.39 Vpp. At 8u it divides in every sample. And at slow the detector
+bench found a step near the release where the comparator sat between states
+and left 190 mV of offset, under which the stronger clock made the first
+stage toggle; with the offset resistor at 50u the stage stays static there.
+At 50u the records then found the start at fast_slow_rc, whose 580 mVpp of
+LO lies near the detector's release there, left 59 mV of offset and clk_div
+neither static nor the LO / 8, where the old design had divided from
+587 mVpp (the larger pre-amp loads the LO about 1% more). At 45u it leaves
+47 mV there and divides, and slow keeps 0 stray steps (scratch runs), so the
+resistor is 45u. It carries no current once the detector releases, so the
+runs of the divider at full swing hold for any of the three values.
+
+With these changes the test path divides by 8 at 4.65, 5.25, 5.70 and
+5.90 GHz at tt, slow, slow_hot, fast and the three crossings, and in 8
+mismatch samples at slow_hot at 5.75 GHz, at slow_fast_rc and tt at
+5.90 GHz, and at fast_slow_rc at 4.65 GHz (scratch runs). At slow_hot one
+sample of 8 reads 8.68 at 5.85 GHz, where the second stage is the limit,
+170 MHz above band 1's top there. The pre-amp draws 0.594 mA at tt against
+0.354 mA before (scratch run), and plan-preamp-current says so.
+
+On the whole circuit (run C of the datasheet, the clean-clone run of
+302576c) count_whole_top read 0.031, 0.136, 0.063 and 0.104 counts at tt,
+slow, slow_hot and fast (5.682, 5.669, 5.675 and 5.672 GHz), and count_whole
+0.611, 0.663, 0.572 and 0.129. The records at the crossings (`make
+crossings`, a6d7cfe's divider) read 0.153, 0.184 and 0.298 counts at
+fast_low, slow_fast_rc and fast_slow_rc (5.748, 5.855 and 5.464 GHz).
+
+The detector records on the mended divider (`make detector` and the
+detector runs of `make crossings`, commit 302576c's cells) read as before
+or better. At 5.25 GHz: tt 0 stray steps, release 380.7 and hold 272.6 mVpp
+(382.4 and 273.5 on the landed design); slow 0, 334.4 and 222.9; slow_hot 1
+stray step (2 before), 362.8 and 256.9; fast 0, 413.3 and 308.7; fast_low 0,
+378.7 and 343.5; slow_fast_rc 1 stray step (3 before), still held released
+down to 155 mVpp; fast_slow_rc still no release up to 433 mVpp, and a
+divided start from 580.6 mVpp. At 5.95 GHz, band 2's top: fast_low 0 stray
+steps (1 before); slow_fast_rc 1, inside a band's count, and a divided start
+from 548 mVpp, where the first stage ran free before (21 stray steps);
+fast_slow_rc neither releases nor divides from a 565 mVpp start, as before;
+and at slow_hot and fast, run with the offset resistor at 50u (a6d7cfe),
+slow_hot still has 16 stray steps, 2 of them inside a band's count (7
+before), and does not divide from its driven start, while fast has none
+(release 411.0, hold 307.4 mVpp). The first stage now divides band 1's top
+at every corner; band 2's top at slow_hot stays in divider-band2.
+
+**The first CI with count_whole_top did not finish within its 2 hours.**
+The clean-clone CI of commit a6d7cfe was stopped at 7200 s, in the sign-off.
+A whole run at the 2 ps step costs about 35 CPU minutes (34.6 to 35.7 at tt
+with codes 32 and 0 and at slow_hot with code 0, scratch runs), against
+about 15.5 at 3 ps, and count_whole_top added four such runs as a project
+row. signoff starts the project's rows only after every locked row has
+started, and the planted faults after every row, so those four runs began
+late and everything behind them waited. The whole bench is now a command
+bench (benches/whole.py) that runs benches/whole.sp at code 32 and 0.6 V and
+at code 0 and 1.0 V side by side, one ngspice process each, so both start
+with the locked rows; count_whole_top reads its second point
+(whole.count_error_top).
+
+The clean-clone CI of that bench (commit 302576c, run here) then showed two
+more faults. Every whole run took 139k timepoints where the 2 ps cap gives
+107k: the tank noise source's 20 ps steps put a breakpoint every 20 ps. And
+with eight whole processes, pulling's two and the core configuration's runs
+on 8 cores, a whole run took 45 to 53 CPU minutes and up to 88 minutes of
+wall time, and runs with 20- to 40-minute time-outs were stopped: startup_core
+at slow in the core configuration, and in ours pulling's tone runs and the power bench (their logs end
+mid-run). The whole bench
+now starts the core with the 100 ps kick of the buffer and coverage benches
+(the start from noise is the startup bench's), and every time-out is at
+least three times its run's CPU time.
+
 ## CI time
 
 The clean-clone CI of commit 00cebcb took 48 minutes (2887 s) on 8 cores and
@@ -1059,3 +1174,16 @@ run-minutes in all, while the coverage rows alone (four corners and eight
 locked mismatch samples) take 128, and every bench that holds the core pays
 about 22 us per MOS per timepoint at a 2 to 3 ps step. CI therefore stays
 near 48 minutes, and plan-ci-time stays listed.
+
+Band 2's rows and the whole circuit at band 1's top have since raised the
+cost. The landed CI of commit 1d8c94c took 3507 s. The CI of 302576c, run
+here with the records' runs sharing the cores for its first half hour, was
+stopped after 98 minutes without a verdict; its eight whole processes alone took about 390 CPU minutes (45 to
+53 each, at 2 ps and starting from noise). With the kick start a whole run
+takes 107,309 timepoints, and a deck took 34 CPU minutes at slow_hot and 40
+at slow (run D of the datasheet, the four decks sharing the cores with other
+runs for their first 35 minutes). The eight decks then come to about 300
+CPU minutes, and the rest of CI took about 400 run-minutes in the earlier
+runs, so the sign-off cannot end much under 90 minutes on 8 cores. It has
+not been run through CI in full on the final commit. plan-ci-time stays
+listed.
