@@ -1,12 +1,6 @@
-#!/usr/bin/env python3
-"""Carrier, count error and LO swing of the whole-circuit run."""
-
-import os
-import sys
+"""Carrier, count error and LO swing of one whole-circuit run (benches/whole.py)."""
 
 import numpy as np
-
-sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 
 from measure import MeasureError
 from measure.envelope import envelope
@@ -59,18 +53,3 @@ def figures(path):
                      "count_error": f"{abs(result - expected):.4f}",
                      "swing_mvpp": f"{inside.min() * 1e3:.1f}"}
 
-
-def main(path=None):
-    path = path or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "whole.data")
-    summary, printed = figures(path)
-    print(f"whole: {summary}")
-    for name, value in printed.items():
-        print(f"{name} = {value}")
-
-
-if __name__ == "__main__":
-    try:
-        main(*sys.argv[1:])
-    except MeasureError as error:
-        print(f"whole: failure: {error}")
-        sys.exit(1)
