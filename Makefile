@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup bank layout plot plots rules extract whole test pytest signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector bandflip model-tuning model-lockrange
+.PHONY: setup bank layout plot plots rules extract whole test pytest signoff clean records lateread sizing fullsweep coverage-mismatch budget crossings detector bandflip whole-top model-tuning model-lockrange
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
@@ -84,7 +84,7 @@ space := $(empty) $(empty)
 SWEEP_CORNERS := tt slow_hot fast
 CROSSINGS := fast_low slow_fast_rc fast_slow_rc
 
-records: sizing lateread coverage-mismatch fullsweep budget detector bandflip crossings model-tuning model-lockrange
+records: sizing lateread coverage-mismatch fullsweep budget detector bandflip crossings whole-top model-tuning model-lockrange
 
 sizing:
 	@mkdir -p $(RECORDS)
@@ -135,6 +135,12 @@ crossings: $(OWN_NETLIST)
 	  $(SIGNOFF) sim records/records.toml detector --corner slow --out $(RECORDS)/crossing_slow; \
 	  $(SIGNOFF) sim records/records.toml whole --corner $(subst $(space),$(comma),$(CROSSINGS)) \
 	    -j $(JOBS) --out $(RECORDS)/crossings_whole ) 2>&1 | tee $(RECORDS)/crossings.log
+
+# the whole circuit at band 1's highest carrier at the corners that CI leaves out
+whole-top: $(OWN_NETLIST)
+	@mkdir -p $(RECORDS)
+	$(SIGNOFF) sim records/records.toml whole --corner tt,slow,fast -j $(JOBS) \
+	  --out $(RECORDS)/whole_top 2>&1 | tee $(RECORDS)/whole_top.log
 
 # all 64 codes in both bands, compared code by code with the coverage bench
 fullsweep:

@@ -80,7 +80,7 @@ xdut aggp 0 vtune bank0 bank1 bank2 bank3 bank4 bank5 band trim0 trim1 trim2 tri
 + ibias test_en lo_p lo_n clk_div vdd vddd 0 kultank
 ragg aggp 0 50
 
-* the core's own noise starts it, as in the whole-circuit bench
+* the core's own noise starts it, as in the start-up bench
 inoise xdut.tankn xdut.tankp trrandom(2 20p 0 1.52u)
 
 xmix_p lo_p 0 cap_cmim w=7.3u l=7.3u

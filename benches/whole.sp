@@ -131,8 +131,9 @@ altermod d.xdut.xvco.xcore.xvar.xv.dsubw tlevc=1
 shell iverilog -g2012 -o counter_cosim.vvp $ROOT/benches/counter_cosim.sv $ROOT/rtl/freq_counter.sv
 
 * XSPICE devices would cut trtol to 1 and slow every step, so keep the usual
-* trtol and cap the step at 2 ps. A 3 ps step reads the carrier about 0.15%
-* low and makes the first divider stage look faster than it is at band 1's top.
+* trtol and cap the step. whole.py sets the cap for each point: a 3 ps step
+* reads the carrier about 0.15% low and makes the first divider stage look
+* faster than it is, which matters at band 1's top.
 set xtrtol=7
 tran 2p 214n
 
