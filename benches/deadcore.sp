@@ -119,10 +119,12 @@ altermod d.xdut.xvco.xcore.xvar.xv.dsubw tlevc=1
 shell iverilog -g2012 -o counter_cosim.vvp $ROOT/benches/counter_cosim.sv $ROOT/rtl/freq_counter.sv
 
 * XSPICE devices would cut trtol to 1 and slow every step, so keep the usual
-* trtol and cap the step at 3 ps. The carrier then reads 0.17% below a run
-* at 2 ps, which would take 11 minutes.
+* trtol and cap the step. No node runs at the carrier here: the fastest that
+* could move is a first divider stage running free, whose outputs toggle near
+* 2.4 GHz (clk_div at 600 MHz in the detector records), 40 points a period at
+* a 10 ps cap.
 set xtrtol=7
-tran 3p 214n
+tran 10p 214n
 
 let t_done = -1
 meas tran t_done when v(a_done)=0.5 rise=1

@@ -46,8 +46,11 @@ def need(path):
 
 
 def band_of(folder):
-    """Corner and band of a coverage run folder; signoff names band 2's runs CORNER_band_1.0."""
+    """Corner and band of a coverage run folder: CORNER/band1 or CORNER/band2 from
+    the CI bench, CORNER or CORNER_band_1.0 from the records' deck bench."""
     name = os.path.basename(os.path.normpath(folder))
+    if name in ("band1", "band2"):
+        return os.path.basename(os.path.dirname(os.path.normpath(folder))), int(name[-1])
     if name.endswith(BAND_SUFFIX):
         return name[:-len(BAND_SUFFIX)], 2
     if name.endswith("_band_0.0"):
