@@ -31,8 +31,8 @@ plot: $(LAYOUT)
 RUN ?= build/signoff/kultank/spec
 
 plots:
-	$(PYTHON) records/plot_datasheet.py tuning doc/tuning.png $(addprefix $(RUN)/coverage/,$(addsuffix /band1,slow slow_hot tt fast)) \
-	  $(addprefix $(RUN)/coverage/,$(addsuffix /band2,slow slow_hot tt fast))
+	$(PYTHON) records/plot_datasheet.py tuning doc/tuning.png $(addprefix $(RUN)/coverage/,slow slow_hot tt fast) \
+	  $(addprefix $(RUN)/coverage/,$(addsuffix _band_1,slow slow_hot tt fast))
 	$(PYTHON) records/plot_datasheet.py startup doc/startup.png $(RUN)/startup/slow
 	$(PYTHON) records/plot_datasheet.py pulling doc/pulling.png $(RUN)/pulling/tt
 	$(PYTHON) records/plot_datasheet.py lockrange doc/lockrange.png $(RECORDS)/model_lockrange/spec/modellevel/tt \

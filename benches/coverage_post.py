@@ -143,35 +143,27 @@ def band_from(text):
     return int(value)
 
 
-def figures(folder, vdd, band):
-    """Summary lines and figures of the coverage run in folder; its range table goes beside it."""
-    rows = settled_rows(os.path.join(folder, "coverage.data"), vdd, windows())
-    ranges = code_ranges(rows)
-    _, least, pair = gap_overlap(ranges, *BANDS[band])
-    filled, residual = fill_codes(ranges)
-    widest, _, _ = gap_overlap(filled, *BANDS[band])
-    write_ranges(os.path.join(folder, "coverage_ranges.csv"), filled)
-    low = min(min(ends) for ends in ranges.values())
-    high = max(max(ends) for ends in ranges.values())
-    summary = [f"band {band + 1}, {BANDS[band][0] / 1e9:.2f} to {BANDS[band][1] / 1e9:.2f} GHz: codes reach "
-               f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz; least overlap at codes {pair[0]}-{pair[1]}",
-               f"unmeasured codes from the bit fit, {residual / 1e6:.2f} MHz from the measured codes before correction"]
-    return summary, {"gap_mhz": f"{widest / 1e6:.3f}", "overlap_min_pct": f"{least:.2f}"}
-
-
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
     try:
         band = band_from(os.environ.get("SIGNOFF_BAND"))
-        summary, printed = figures(folder, vdd, band)
+        rows = settled_rows(os.path.join(folder, "coverage.data"), vdd, windows())
+        ranges = code_ranges(rows)
+        _, least, pair = gap_overlap(ranges, *BANDS[band])
+        filled, residual = fill_codes(ranges)
+        widest, _, _ = gap_overlap(filled, *BANDS[band])
+        write_ranges(os.path.join(folder, "coverage_ranges.csv"), filled)
     except MeasureError as error:
         print(f"coverage failed: {error}")
         return 1
-    for line in summary:
-        print(line)
-    for name, value in printed.items():
-        print(f"{name} = {value}")
+    low = min(min(ends) for ends in ranges.values())
+    high = max(max(ends) for ends in ranges.values())
+    print(f"band {band + 1}, {BANDS[band][0] / 1e9:.2f} to {BANDS[band][1] / 1e9:.2f} GHz: codes reach "
+          f"{low / 1e9:.3f} to {high / 1e9:.3f} GHz; least overlap at codes {pair[0]}-{pair[1]}")
+    print(f"unmeasured codes from the bit fit, {residual / 1e6:.2f} MHz from the measured codes before correction")
+    print(f"gap_mhz = {widest / 1e6:.3f}")
+    print(f"overlap_min_pct = {least:.2f}")
     return 0
 
 

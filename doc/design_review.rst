@@ -339,7 +339,8 @@ the whole circuit run at band 1's highest carrier.
      - major
      - Pre-amp at twice the current; third stage's clock pair 8u; offset
        resistor 45u.
-     - Rows count_whole_top at every corner and count_whole_top_crossings.
+     - Row count_whole_top at slow_hot in CI; count_whole_top_corners (tt,
+       slow, fast) and count_whole_top_crossings in the records.
    * - D1
      - The bank has no ring of dummy capacitors and its 64th site is empty,
        so edge etch and density errors fall on the edge units; a systematic

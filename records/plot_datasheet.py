@@ -46,15 +46,12 @@ def need(path):
 
 
 def band_of(folder):
-    """Corner and band of a coverage run folder: CORNER/band1 or CORNER/band2 from
-    the CI bench, CORNER or CORNER_band_1.0 from the records' deck bench."""
+    """Corner and band of a coverage run folder; signoff names band 2's runs
+    CORNER_band_1, or CORNER_band_1.0 where the band is given as 1.0."""
     name = os.path.basename(os.path.normpath(folder))
-    if name in ("band1", "band2"):
-        return os.path.basename(os.path.dirname(os.path.normpath(folder))), int(name[-1])
-    if name.endswith(BAND_SUFFIX):
-        return name[:-len(BAND_SUFFIX)], 2
-    if name.endswith("_band_0.0"):
-        return name[:-len("_band_0.0")], 1
+    for suffix, band in ((BAND_SUFFIX, 2), ("_band_1", 2), ("_band_0.0", 1), ("_band_0", 1)):
+        if name.endswith(suffix):
+            return name[:-len(suffix)], band
     if "_band_" in name:
         raise MeasureError(f"{folder}: not a run of band 1 or band 2")
     return name, 1

@@ -140,37 +140,3 @@ def test_garbled_band_fails(tmp_path, monkeypatch, capsys, band, message):
     assert status == 1
     assert message in out
     assert "gap_mhz" not in out
-
-
-# The command bench reads one folder a band and names band 2's figures apart
-bench_spec = importlib.util.spec_from_file_location("coverage_bench", os.path.join(ROOT, "benches", "coverage.py"))
-bench = importlib.util.module_from_spec(bench_spec)
-bench_spec.loader.exec_module(bench)
-
-
-def test_bench_names_each_band(tmp_path, monkeypatch, capsys):
-    for folder in ("band1", "band2"):
-        (tmp_path / folder).mkdir()
-        transient(tmp_path / folder / "coverage.data")
-    monkeypatch.chdir(tmp_path)
-    band1 = bench.read(0, VDD)
-    band2 = bench.read(1, VDD)
-    assert set(band1) == {"gap_mhz", "overlap_min_pct"}
-    assert set(band2) == {"gap_mhz_band2", "overlap_min_pct_band2"}
-    assert float(band1["gap_mhz"]) == 0
-    assert float(band2["gap_mhz_band2"]) == pytest.approx((5.90e9 - carrier(0, 1.0)) / 1e6, abs=0.5)
-    assert (tmp_path / "band2" / "coverage_ranges.csv").exists()
-
-
-def test_bench_missing_band_folder_fails(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
-    with pytest.raises(post.MeasureError):
-        bench.read(1, VDD)
-
-
-def test_bench_deck_sets_band():
-    text = bench.deck("title\n.param band = 0\nr1 a 0 1\n", "h.spice", "c.spice", 1)
-    assert text.splitlines()[:3] == ["title", ".include h.spice", ".include c.spice"]
-    assert ".param band = 1" in text and ".param band = 0" not in text
-    with pytest.raises(bench.SimulationError):
-        bench.deck("title\nr1 a 0 1\n", "h.spice", "c.spice", 1)

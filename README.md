@@ -38,42 +38,44 @@ that are not met stand in `signoff/pending`.
 
 ## Results
 
-The figures below follow the datasheet. Most are from one `.ci/run` on a
-clean clone of commit 00cebcb (run A, 2026-12-25, 48 minutes on 8 cores), in
-which `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml`
-both ended SIGNOFF PASS and every planted fault was caught; the core has
-been redrawn since. The whole-circuit rows are from the clean-clone run of
-commit 302576c (run C, 2026-12-26), which was stopped before its verdict,
-and power, buffer_swing and startup_core from `signoff sim` on commit
-3bde809 (run D); the datasheet lists the runs. Every bench that holds the
-core simulates our own extraction of the drawn core, with the other blocks
-as schematics with estimated wire loads and the lumped coil models.
+The figures below follow the datasheet. They are from one `.ci/run` on a
+clean clone of commit fd67f36 (run E, 2026-12-27), in which `signoff run
+signoff/kultank.toml` and `signoff run signoff/core.toml` both ended SIGNOFF
+PASS and every planted fault was caught; the datasheet lists the runs.
+Every bench that holds the core simulates our own extraction of the drawn
+core, with the other blocks as schematics with estimated wire loads and the
+lumped coil models.
 
 | row | limit | figure | worst at | source | status |
 |---|---|---|---|---|---|
-| band_nominal, code 32, 0.6 V | 5.15 to 5.35 GHz | 5.231 GHz | tt | extracted | met |
+| band_nominal, code 32, 0.6 V (3 ps step) | 5.15 to 5.35 GHz | 5.221 GHz | tt | extracted | met |
 | coverage_gap | 0 MHz | 0 MHz | all four corners | extracted | met |
 | coverage_gap_mismatch | 0 MHz | 0 MHz | all 8 samples at tt | extracted | met |
-| code_overlap | at least 30% | 61.83% (codes 15-16) | slow_hot | extracted | met |
-| code_overlap_mismatch | at least 30% | 65.02% (codes 31-32) | sample 3 | extracted | met |
-| startup, t90, code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 13.872 ns | slow | extracted | met |
-| startup_core, t90 (core configuration), code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 14.485 ns (D) | slow | extracted | met |
-| buffer_swing, 80 fF a side | at least 400 mVpp | 481.9 mVpp (D) | slow_hot | extracted | met |
-| lo_swing_whole | at least 400 mVpp | 528.0 mVpp (C) | slow_hot | extracted | met |
-| spur_rejection | at least 20 dB | 39.80 dB | tt | extracted | met |
-| single_loop_unlocked, beat | at least 1 MHz | 15.383 MHz | tt | extracted | met |
-| power | at most 16 mW | 8.944 mW (D) | tt | extracted | met |
-| count_whole | at most 1 count | 0.663 counts (C) | slow | extracted | met |
-| count_whole_top, code 0, VTUNE 1.0 V (project's row) | at most 1 count | 0.136 counts (C) | slow | extracted | met |
-| lock_range_model | at most 20% | 3.91% (11.26 MHz transistors, 10.82 MHz model) | tt | model and extracted | met |
-| model_coverage_gap, model_code_overlap (project's rows) | 0 MHz, at least 30% | 0 MHz, 68.12% | tt | model | met |
+| code_overlap | at least 30% | 61.96% (codes 15-16) | slow_hot | extracted | met |
+| code_overlap_mismatch | at least 30% | 65.30% (codes 31-32) | sample 8 | extracted | met |
+| startup, t90, code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 14.485 ns | slow | extracted | met |
+| startup_core, t90 (core configuration), code 32, VTUNE 0.6 V, TRIM 7 | at most 40 ns | 14.485 ns | slow | extracted | met |
+| buffer_swing, 80 fF a side | at least 400 mVpp | 481.9 mVpp | slow_hot | extracted | met |
+| lo_swing_whole | at least 400 mVpp | 528.0 mVpp | slow_hot | extracted | met |
+| spur_rejection | at least 20 dB | 39.84 dB | tt | extracted | met |
+| single_loop_unlocked, beat | at least 1 MHz | 15.927 MHz | tt | extracted | met |
+| power | at most 16 mW | 8.944 mW | tt | extracted | met |
+| count_whole | at most 1 count | 0.747 counts | fast | extracted | met |
+| count_whole_top, code 0, VTUNE 1.0 V (project's row, slow_hot) | at most 1 count | 0.914 counts | slow_hot | extracted | met |
+| lock_range_model | at most 20% | 3.86% (11.45 MHz transistors, 11.01 MHz model) | tt | model and extracted | met |
+| model_coverage_gap, model_code_overlap (project's rows) | 0 MHz, at least 30% | 0 MHz, 68.38% | tt | model | met |
 | count_logic | at most 1 count | 0.9 counts | | RTL | met |
-| logic_failures | 0 | 0 of 41 cases | | RTL | met |
+| logic_failures | 0 | 0 of 47 cases | | RTL | met |
 | logic_reset | 0 | 0 unknown outputs | | RTL | met |
 | route_violations | 0 | 0 | | routed | met |
 | slack_slow, slack_fast | at least 0 ns | 0.1048 ns, 0.1103 ns | slow | routed | met |
-| phase_noise at 1 MHz (stretch) | at most -105 dBc/Hz | -109.6 dBc/Hz | tt | extracted, estimate | met |
+| phase_noise at 1 MHz (stretch) | at most -105 dBc/Hz | -109.4 dBc/Hz | tt | extracted, estimate | met |
 | dead_core_count, dead_core_pass (project's rows) | 0 | COUNT 0, PASS 0 | tt | extracted | met |
+| coverage_gap_band2, code_overlap_band2 (project's rows) | 0 MHz, at least 30% | 0 MHz, 61.62% (codes 15-16) | slow_hot | extracted | met |
+| startup_band2 | at most 40 ns | 12.776 ns | slow | extracted | met |
+| buffer_swing_band2, code 0 at 1.0 V | at least 400 mVpp | 557.6 mVpp | slow_hot | extracted | met |
+| spur_rejection_band2, single_loop_unlocked_band2 | at least 20 dB, 1 MHz | 40.04 dB, 14.840 MHz | tt | extracted | met |
+| model_coverage_gap_band2, model_code_overlap_band2 | 0 MHz, at least 30% | 0 MHz, 68.35% | tt | model | met |
 | DRC, LVS, extraction of vco_core | no errors, a match | 0 errors, match | | layout | met |
 
 ![tuning](doc/tuning.png)
@@ -137,6 +139,7 @@ lock range against level is from commit 376da62.
 | `make bandflip` | BAND raised and lowered while the core runs, slow_hot, code 32 | 5.1369 and 5.4410 GHz before and after; least envelope 69.8% going back to band 1 |
 | `make detector` | LO swing stepped through 150 to 450 mVpp and back on the schematic blocks from the buffer on (the bench has no core): at 5.25 GHz at tt, slow, slow_hot and fast, and at 5.95 GHz at slow_hot and fast | at 5.25 GHz no stray step at tt, slow and fast and 1 at slow_hot (pending); at 5.95 GHz the first stage runs free at slow_hot (pending) |
 | `make crossings` | each block's shortest bench at slow and cold, fast and hot at 1.08 V, and the passives opposite the transistors, and the whole circuit at band 1's top | band 1's core rows hold at every crossing (least overlap 64.80%, least swing 500.5 mVpp, slowest t90 13.97 ns), and the whole circuit counts within 0.30 of the carrier at code 0 and VTUNE 1.0 V; band 2's top misses at fast_slow_rc, and the detector at slow_fast_rc and fast_slow_rc (pending) |
+| `make whole-top` | the whole circuit at band 1's top (code 0, VTUNE 1.0 V) at tt, slow and fast, which CI runs at slow_hot only | not run as a target yet; run C read 0.031, 0.136 and 0.104 counts there |
 | `make budget` | area, tank wiring and carry steps from the extraction | the table above |
 | `make model-tuning` | the model's 64 codes over VTUNE in both bands at each corner, its parameters from block runs there | gap 0 MHz at every corner, least overlap 63.71% (band 2, slow_hot) |
 | `make model-lockrange` | the model's lock range of the single loop against the aggressor's level, tt | 2.71 to 43.29 MHz from 25 to 400 mV, 108 MHz/V |
@@ -215,13 +218,13 @@ flow scripts in FLOW_HOME, Magic, Netgen, KLayout, signoff and the IHP kit
 under PDK_ROOT):
 
 ```
-make whole    # draws and extracts the core, then the whole circuit at tt, at code 32 and at band 1's top
+make whole    # draws and extracts the core, then the whole circuit at tt, code 32
 make test     # Python tests, kit rules, extraction, then signoff run on each configuration
 ```
 
 `make test` is what CI runs (`.ci/run`, which also installs make, rsync and
 git and the Python package with its test extra). The last full run here
-took 48 minutes on 8 cores against the plan's 30; the whole circuit at band
-1's top has since made it longer (design notes, CI time). The records run with `make records`, and
+(run E) took 7397 s on 8 cores against the plan's 30 minutes (design notes,
+CI time). The records run with `make records`, and
 the datasheet's plots with `pip install -e ".[plot]"` and `make plots` after
 a sign-off run and `make model-lockrange`.

@@ -84,32 +84,35 @@ The figures come from these runs:
 
 | run | what was run |
 |---|---|
-| A | `.ci/run` on a clean clone of commit 00cebcb, 2026-12-25, 48 minutes on 8 cores. `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, with every planted fault caught. The core has been redrawn since, and its figures here have not been taken again. |
+| A | `.ci/run` on a clean clone of commit 00cebcb, 2026-12-25, before the core was redrawn; only the lock-range curve below is from it |
 | B | `make model-lockrange` and `make model-tuning` on commit 376da62, records of the model outside CI |
-| C | `.ci/run` on a clean clone of commit 302576c, 2026-12-26: the whole circuit at code 32 and at band 1's top at the four corners, starting from tank noise. The run was stopped after 98 minutes; runs stopped at their time-outs left it without a verdict (design notes, CI time). |
-| D | `signoff sim` on commit 3bde809, 2026-12-27: power at tt, the buffer at slow_hot, the dead core at tt, startup_core at slow (core configuration), and the whole circuit, started by a kick across the tank, at slow and slow_hot |
+| C | `.ci/run` on a clean clone of commit 302576c, 2026-12-26: the whole circuit at code 32 and at band 1's top at the four corners, at a 2 ps step and starting from tank noise. The run was stopped after 98 minutes without a verdict (design notes, CI time). |
+| D | `signoff sim` on commit 3bde809, 2026-12-27: power, the buffer at slow_hot, the dead core, startup_core, and the whole circuit at slow and slow_hot; no figure here is from it now |
+| E | `.ci/run` on a clean clone of commit fd67f36, 2026-12-27, with an empty HOME. `signoff run signoff/kultank.toml` and `signoff run signoff/core.toml` both ended SIGNOFF PASS, with every row met and every planted fault caught. It took 7397 s, over CI's 7200 s, and later commits cut the cost without changing the circuit (design notes, CI time). |
 
 ### Oscillator
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| carrier | code 32, VTUNE 0.6 V | 5.166 (slow_hot) | 5.231 | 5.270 (fast) | GHz | extracted, C (whole) |
-| band of all codes | VTUNE 0.2 to 1.0 V | 4.765 (slow_hot) | 4.865 to 5.651 | 5.651 (tt) | GHz | extracted, A (coverage) |
-| gap in 5.10 to 5.40 GHz | every code and VTUNE | | 0 | 0 | MHz | extracted, A (corners and mismatch) |
-| overlap of neighbouring codes | share of the wider range | 61.83 (slow_hot, codes 15-16) | 67.25 | 72.00 (fast) | % | extracted, A |
-| overlap of neighbouring codes, mismatch | 8 samples at tt | 65.02 (sample 3, codes 31-32) | | 68.08 | % | extracted, A |
-| tuning of code 32 | VTUNE 0.2 to 1.0 V | 35.2 (slow_hot) | 37.1 | 38.7 (fast) | MHz | extracted, A (coverage) |
-| start-up to 90% of final swing | 1 ns supply ramp, code 32, VTUNE 0.6 V, TRIM 7 | | | 14.485 (slow) | ns | extracted, D (startup_core) |
-| swing after a TRIM step 7 to 8 | least envelope, share of the level before | 91.45 (slow) | | | % | extracted, D (startup_core) |
-| phase noise at 1 MHz, estimate | Leeson from tank Q and .noise | | -109.6 | | dBc/Hz | extracted, A (phasenoise) |
+| carrier | code 32, VTUNE 0.6 V, 3 ps step | 5.155 (slow_hot) | 5.221 | 5.260 (fast) | GHz | extracted, E (whole) |
+| band of all codes | VTUNE 0.2 to 1.0 V | 4.754 (slow_hot) | 4.864 to 5.655 | 5.663 (fast) | GHz | extracted, E (coverage) |
+| gap in 5.10 to 5.40 GHz | every code and VTUNE | | 0 | 0 | MHz | extracted, E (corners and mismatch) |
+| overlap of neighbouring codes | share of the wider range | 61.96 (slow_hot, codes 15-16) | 67.55 | 72.20 (fast) | % | extracted, E |
+| overlap of neighbouring codes, mismatch | 8 samples at tt | 65.30 (sample 8, codes 31-32) | | 68.45 | % | extracted, E |
+| tuning of code 32 | VTUNE 0.2 to 1.0 V | 35.2 (slow_hot) | 37.5 | 39.3 (fast) | MHz | extracted, E (coverage) |
+| start-up to 90% of final swing | 1 ns supply ramp, code 32, VTUNE 0.6 V, TRIM 7 | | | 14.485 (slow) | ns | extracted, E (startup, startup_core) |
+| swing after a TRIM step 7 to 8 | least envelope, share of the level before | 91.45 (slow) | | | % | extracted, E (startup) |
+| phase noise at 1 MHz, estimate | Leeson from tank Q and .noise | | -109.4 | | dBc/Hz | extracted, E (phasenoise) |
 
 The tank swings about 1.8 Vpp differential at slow. The phase noise is an
 estimate by Leeson's formula, since ngspice has no periodic noise analysis and
 its devices are silent in transient.
 
-The carriers are read from transients at a 2 ps step. A scratch coverage run
-at tt with a 3 ps step read every code 7 to 10 MHz below the 2 ps run, so
-the figures above may sit a few MHz below the converged carrier. The band's
+The coverage and buffer carriers are read from transients at a 2 ps step. A
+scratch coverage run at tt with a 3 ps step read every code 7 to 10 MHz below
+the 2 ps run, so these figures may sit a few MHz below the converged
+carrier. The whole circuit at code 32 runs at 3 ps and reads about 10 MHz
+below the 2 ps runs (5.221 against 5.231 GHz at tt in run C). The band's
 margin to 5.10 and 5.40 GHz is over 250 MHz. The pulling and lockrange
 benches integrate at 10 ps by the trapezoidal rule to afford their long
 runs, and read their carriers about 35 MHz lower. Each places its tones from
@@ -119,9 +122,9 @@ its own carrier, so the 20 MHz offsets hold.
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| LO swing, differential | 80 fF a side, codes 0 and 63 at the control's ends | 481.9 (slow_hot) | 657.4 | 680.5 (fast) | mVpp | extracted, A (buffer); slow_hot from D |
-| LO swing, whole circuit | test path on, code 32, 0.6 V | 528.0 (slow_hot) | 680.7 | 751.2 (fast) | mVpp | extracted, C (whole) |
-| carrier shift when TEST_EN toggles | codes 0 and 63 | | 0.110 | 0.369 (slow_hot) | MHz | extracted, A (buffer); slow_hot from D |
+| LO swing, differential | 80 fF a side, codes 0 and 63 at the control's ends, test path on and off | 481.9 (slow_hot) | 633.4 | 660.1 (fast) | mVpp | extracted, E (buffer) |
+| LO swing, whole circuit | test path on, code 32, 0.6 V | 528.0 (slow_hot) | 681.0 | 751.1 (fast) | mVpp | extracted, E (whole) |
+| carrier shift when TEST_EN toggles | codes 0 and 63 | | 0.088 | 0.369 (slow_hot) | MHz | extracted, E (buffer) |
 
 ### Pulling
 
@@ -130,43 +133,43 @@ The aggressor is the amplifier's 1 nH coil driven through 50 ohm at 0.1 V,
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| spur rejection, clover against loop | tone 20 MHz above the carrier | 39.80 | | | dB | extracted, A (pulling) |
-| spur, clover | | | -48.36 | | dBc | extracted, A (pulling) |
-| spur, single loop | | | -8.56 | | dBc | extracted, A (pulling) |
-| beat, single loop | loop pulled, not locked | 15.383 | | | MHz | extracted, A (pulling) |
-| lock range, single loop | two tones, 20 MHz above and below | | 11.26 | | MHz | extracted, A (lockrange) |
-| lock range, single loop | the same two tones | | 10.82 | | MHz | model, A (lockrange) |
-| model against transistors | lock range | | | 3.91 | % | A (lockrange) |
+| spur rejection, clover against loop | tone 20 MHz above the carrier | 39.84 | | | dB | extracted, E (pulling) |
+| spur, clover | | | -48.42 | | dBc | extracted, E (pulling) |
+| spur, single loop | | | -8.58 | | dBc | extracted, E (pulling) |
+| beat, single loop | loop pulled, not locked | 15.927 | | | MHz | extracted, E (pulling) |
+| lock range, single loop | two tones, 20 MHz above and below | | 11.45 | | MHz | extracted, E (lockrange) |
+| lock range, single loop | the same two tones | | 11.01 | | MHz | model, E (lockrange) |
+| model against transistors | lock range | | | 3.86 | % | E (lockrange) |
 
 ### Power
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| total | test path on, tt | | 8.944 | | mW | extracted, D (power) |
-| VDD | core, buffer, pre-amp, divider, bias | | 7.628 | | mW | extracted, D (power) |
-| VDDD, converter | | | 0.245 | | mW | schematic, D (power) |
-| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.071 | | mW | gate netlist, D (power) |
+| total | test path on, tt | | 8.944 | | mW | extracted, E (power) |
+| VDD | core, buffer, pre-amp, divider, bias | | 7.628 | | mW | extracted, E (power) |
+| VDDD, converter | | | 0.245 | | mW | schematic, E (power) |
+| VDDD, counter | 568 synthesised cells as transistors, clk_div at the carrier / 8 | | 1.071 | | mW | gate netlist, E (power) |
 
 ### Test mode
 
 | parameter | conditions | min | typ | max | unit | source, run |
 |---|---|---|---|---|---|---|
-| count against the carrier | whole circuit, code 32, VTUNE 0.6 V, REF_CLK 100 MHz, WINDOW 10 | 0.129 (fast) | 0.611 | 0.663 (slow) | counts | extracted, C (whole) |
-| count against the carrier | the same at band 1's highest carrier, code 0, VTUNE 1.0 V | 0.031 (tt) | 0.031 | 0.136 (slow) | counts | extracted, C (whole) |
-| count against the carrier | logic bench | | | 0.9 | counts | RTL, A (counter) |
-| logic bench failures | | | | 0 of 41 cases | | RTL, A (counter) |
-| unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, A (counter) |
-| dead core | tank shorted, after a full START | | COUNT 0, PASS 0 | | | extracted, A (deadcore) |
-| worst slack | slow Liberty, 5% derate | 0.1048 | | | ns | routed, A (flow) |
-| worst slack | fast Liberty, 5% derate | 0.1103 | | | ns | routed, A (flow) |
-| route violations | | | | 0 | | routed, A (flow) |
+| count against the carrier | whole circuit, code 32, VTUNE 0.6 V, REF_CLK 100 MHz, WINDOW 10 | 0.441 (slow_hot) | 0.737 | 0.747 (fast) | counts | extracted, E (whole) |
+| count against the carrier | the same at band 1's highest carrier, code 0, VTUNE 1.0 V | | | 0.914 (slow_hot) | counts | extracted, E (whole) |
+| count against the carrier | the same, tt, slow and fast | 0.031 (tt) | 0.031 | 0.136 (slow) | counts | extracted, C (whole) |
+| count against the carrier | logic bench | | | 0.9 | counts | RTL, E (counter) |
+| logic bench failures | | | | 0 of 47 cases | | RTL, E (counter) |
+| unknown outputs after reset | Icarus, every flop unknown at start | | | 0 | | RTL, E (counter) |
+| dead core | tank shorted, after a full START | | COUNT 0, PASS 0 | | | extracted, E (deadcore) |
+| worst slack | slow Liberty, 5% derate | 0.1048 | | | ns | routed, E (flow) |
+| worst slack | fast Liberty, 5% derate | 0.1103 | | | ns | routed, E (flow) |
+| route violations | | | | 0 | | routed, E (flow) |
 
-Run C started the core from tank noise. The whole bench now starts it with a
-kick (run D). At slow_hot the carrier at code 32 reads 5.1644 GHz, 1.4 MHz
-below run C, and COUNT is 65 against 64.554 at code 32 and 70 against 70.914
-at code 0 and 1.0 V, where run C counted 71; at slow the errors are 0.355
-and 0.160 counts. Each count is the exact count rounded, as the test mode
-below explains.
+The whole bench starts the core with a kick across the tank. CI runs band
+1's top at slow_hot, where the first divider stage is slowest: COUNT 70
+against 70.914, so the error of 0.914 is the rounding of a correct count.
+Run C took the other corners from tank noise. Each count is the exact count
+rounded, as the test mode below explains.
 
 ## Model
 
@@ -183,14 +186,14 @@ the passive tank at codes 0, 1, 2, 4, 8, 16 and 32 gives the bit steps, C
 and Q, and an .ac of each coil gives L and its mutual inductance M to the
 aggressor.
 
-| parameter at tt (run A) | value |
+| parameter at tt (run E) | value |
 |---|---|
 | L | 2.998 nH |
-| C_fixed | 266.3 fF |
-| bit steps 0 to 5 | 1.418, 2.831, 5.656, 11.30, 22.62, 45.23 fF |
-| varactor about 0.6 V | -5.61 fF/V, -1.76 fF/V^2 |
-| Q, Rp | 7.00, 687 ohm |
-| A (peak, differential), I_osc | 0.912 V, 1.33 mA |
+| C_fixed, and the band capacitor with BAND low | 234.4 fF, 31.8 fF |
+| bit steps 0 to 5 | 1.418, 2.831, 5.657, 11.30, 22.62, 45.23 fF |
+| varactor about 0.6 V | -5.65 fF/V, -1.63 fF/V^2 |
+| Q, Rp | 6.74, 661 ohm |
+| A (peak, differential), I_osc | 0.897 V, 1.36 mA |
 | M to the aggressor, single loop and clover | 69.3 pH, 0.87 pH |
 
 The model's lock range is compared with the transistors' on the single
@@ -198,16 +201,17 @@ loop, where the lock range is large enough to read. Two transistor runs
 drive the loop VCO with a tone 20 MHz above and 20 MHz below its carrier,
 and the two beats give both the carrier and the lock range, so a carrier
 that creeps between runs does not enter the comparison. At tt the beats are
-15.72 and -17.32 MHz, the solved carrier 5.1982 GHz, and the lock range
-11.26 MHz on transistors against 10.82 MHz from the model, 3.91% apart
-(run A; the limit is 20%).
+15.77 and -17.01 MHz, the solved carrier 5.1988 GHz, and the lock range
+11.45 MHz on transistors against 11.01 MHz from the model, 3.86% apart
+(run E; the limit is 20%).
 
-The model's own tuning over all 64 codes (run A at tt, and run B at the
-other corners) covers 5.10 to 5.40 GHz without a gap at every corner:
+The model's own tuning over all 64 codes (run E at tt, and run B, on the
+core before its redraw, at the other corners) covers 5.10 to 5.40 GHz
+without a gap at every corner:
 
 | corner | codes reach | least overlap |
 |---|---|---|
-| tt | 4.862 to 5.659 GHz | 68.12% (codes 0-1) |
+| tt | 4.863 to 5.660 GHz | 68.38% (codes 0-1) |
 | slow | 4.780 to 5.643 GHz | 64.04% (codes 0-1) |
 | slow_hot | 4.779 to 5.638 GHz | 63.38% (codes 0-1) |
 | fast | 4.935 to 5.656 GHz | 72.34% (codes 0-1) |
@@ -221,19 +225,19 @@ the drawn bank departs from binary.
 
 ![tuning](tuning.png)
 
-Each code's range over VTUNE at the four corners (run A, coverage bench).
-The codes that the bench does not read come from its fit of the bits. The
-full sweep of all 64 codes, a record outside CI, agrees within 1 MHz.
+Each code's range over VTUNE at the four corners in both bands (run E,
+coverage bench). The codes that the bench does not read come from its fit of
+the bits. The full sweep of all 64 codes, a record outside CI, agrees within 1 MHz.
 
 ![startup](startup.png)
 
-The tank's envelope at slow from a supply ramp of 1 ns (run A, startup
+The tank's envelope at slow from a supply ramp of 1 ns (run E, startup
 bench). The dip at 80 ns is the TRIM step from 7 to 8.
 
 ![pulling](pulling.png)
 
 The LO spectra of the clover and the single loop, each with the aggressor
-tone 20 MHz above its own carrier (run A, pulling bench, 400 ns record, so
+tone 20 MHz above its own carrier (run E, pulling bench, 400 ns record, so
 the bins are 2.5 MHz apart).
 
 ![lockrange](lockrange.png)
@@ -275,22 +279,21 @@ A count reads its exact value rounded up or down, since the gate's phase
 against clk_div is random. COUNT_MIN = 52723 and COUNT_MAX = 54771 therefore
 pass every carrier from 5.15 to 5.35 GHz and fail every carrier more than
 one count outside. The counter bench runs this case with carriers 1.5 counts
-inside and outside each edge (run A). At REF_CLK = 100 MHz and the same window a count is 195 kHz.
+inside and outside each edge (run E). At REF_CLK = 100 MHz and the same window a count is 195 kHz.
 
 To trim, a tester steps TRIM and BANK and reads each count. A code's range
 over VTUNE is about 37 MHz at tt, about 380 counts at the window above.
 
 ## Open items
 
-Every row of the specification was met in run A, and every row that runs C
-and D took again is met there; run C ended without a verdict (CI time in the
-table). These items of the plan's budgets and of the drawing stay open, each
+Every row of the specification and every row of the project's own was met
+in run E. These items of the plan's budgets and of the drawing stay open, each
 with its best figure. None changes a row of the specification. Band 2 (BAND
 high) is not characterised here; its open items are in signoff/pending.
 
 | item | plan | best figure |
 |---|---|---|
-| pair start-up gain, code 0, slow_hot | 2.5 | 2.19 on the extracted core (records); startup_core holds at 14.485 ns (D) |
+| pair start-up gain, code 0, slow_hot | 2.5 | 2.19 on the extracted core (records); startup_core holds at 14.485 ns (E) |
 | bank unit loss | 1 uS | 1.7 uS on at tt, 2.9 uS at slow_hot, 3.1 uS for an off unit's pull |
 | bias current | 0.2 mA | about 0.4 mA |
 | pre-amp current | 0.3 mA | 0.594 mA at tt (scratch run), the first divider stage's clock at band 1's top |
@@ -300,12 +303,12 @@ high) is not characterised here; its open items are in signoff/pending.
 | bank dummy ring | a ring of dummy units | none, and the 64th site is empty |
 | tank lines | no loop | the two TopMetal lines form an open loop down the bank whose coupling to the amplifier is not modelled |
 | LO detector at slow_hot and at two crossings | clk_div either the LO / 8 or static | 1 stray step at slow_hot and 1 at ss with fast passives; no release below 433 mVpp at ff with slow passives (records) |
-| CI time | 30 minutes | 48 minutes on 8 cores in run A; run C stopped after 98 minutes, its time-outs too short for the load (design notes, CI time) |
+| CI time | 30 minutes | 7397 s on 8 cores in run E; about 110 minutes estimated for the final commit (design notes, CI time) |
 
 The LO detector items concern the test mode only. They lie at LO swings
-from 155 to 433 mVpp, below the 481.9 mVpp of a running core (D), where
+from 155 to 433 mVpp, below the 481.9 mVpp of a running core (E), where
 clk_div can be neither static nor the LO / 8. A dead core leaves clk_div
 static. In band 1 the whole circuit counts within one count of its carrier
-at code 32 and VTUNE 0.6 V and at band 1's highest carrier, code 0 and
-VTUNE 1.0 V, at every corner (run C) and at the three crossings (records in
-the design notes).
+at code 32 and VTUNE 0.6 V (run E) and at band 1's highest carrier, code 0
+and VTUNE 1.0 V, at every corner (slow_hot in run E, the others in run C)
+and at the three crossings (records in the design notes).

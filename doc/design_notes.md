@@ -1184,6 +1184,43 @@ takes 107,309 timepoints, and a deck took 34 CPU minutes at slow_hot and 40
 at slow (run D of the datasheet, the four decks sharing the cores with other
 runs for their first 35 minutes). The eight decks then come to about 300
 CPU minutes, and the rest of CI took about 400 run-minutes in the earlier
-runs, so the sign-off cannot end much under 90 minutes on 8 cores. It has
-not been run through CI in full on the final commit. plan-ci-time stays
-listed.
+runs, so the sign-off cannot end much under 90 minutes on 8 cores. That
+commit was not run through CI in full.
+
+**The CI of 9898c87 ran past 7200 s as well.** The whole bench was then cut
+back (commit fd67f36). Code 32 runs at a 3 ps step again, as in the landed
+1d8c94c: at 5.2 GHz the first divider stage has over 0.3 GHz in hand, and
+the step puts the carrier about 10 MHz low (5.221 GHz at tt against 5.231 at
+2 ps in run C), which no row at code 32 comes near. Band 1's top keeps the
+2 ps step and runs in CI at slow_hot alone, where the first stage is slowest
+and where the fault showed. Its other corners are the records' row
+count_whole_top_corners (`make whole-top`); run C read 0.031, 0.136 and
+0.104 counts there. A 3 ps deck took 21 to 24 CPU minutes and the 2 ps top
+30.5 in the clean-clone run of fd67f36 (run E of the datasheet), which ended
+SIGNOFF PASS on both configurations but took 7397 s: the spec rows 6296 s,
+the planted faults 1057 s, with our scratch runs on the cores for its last
+40 minutes.
+
+Run E also showed where the time goes. Every run that holds the core costs
+about 13 ms per timepoint (81% of it the devices' evaluation, 2.9 Newton
+iterations a point), so a 200 ns coverage run at 2 ps is 22 CPU minutes
+even with few others beside it, and the 16 coverage runs alone are about
+350 CPU minutes. signoff starts the project's rows only once every locked
+run has started, so band 2's four coverage runs started 75 minutes in, and
+the dead-core run beside them ran alone until 108 minutes; the planted
+faults then rerun the start-up bench (about 12 CPU minutes) at the end.
+These changes were tried after run E:
+
+| change | effect | taken |
+|---|---|---|
+| the dead-core run's step cap from 3 to 10 ps | 54k timepoints against 71k, COUNT 0 and PASS 0 at tt (`signoff sim`); a first stage running free toggles near 2.4 GHz, 40 points a period | yes |
+| the coverage bench as a command running both bands side by side at each corner, band 1 alone in a sample (commit 6ee399e) | the ranges of both bands and of sample 1 at tt equal the deck bench's to the Hz, but its clean-clone CI put 13 ngspice processes on the 8 cores for the first hour, each coverage run then took 25 to 27 CPU minutes against 21 to 22, and 54 minutes in it projected past 7200 s, so it was stopped | no, reverted |
+| START at 10 ns in place of 15, the whole run to 204 ns | DONE never rose: the REF_CLK reset synchroniser releases at 21.2 ns, so START is first sampled at 31.2 ns whatever its edge before that, and the gate still opens at 71 ns | no |
+| the trapezoidal rule at a 4 ps cap in the coverage bench | half the timepoints but more Newton iterations a point: 695 s of CPU for 50k points | no |
+| abstol 1e-10 in place of 1e-12 | 22% fewer iterations over the whole circuit's first 6 ns, start-up figures unchanged (t90 14.485 ns, dip 91.45%), but 4% over 40 ns of a coverage run, where the core has settled | no |
+
+Run E with the dead-core change alone would have ended its spec rows with
+band 2's coverage, at about 97 minutes, and with the start-up fault's rerun
+about 110 minutes in. That is inside 7200 s by a small margin, and the final
+commit has not been through a clean-clone CI of its own: run E is its CI but
+for the dead-core step. plan-ci-time stays listed.
