@@ -289,7 +289,8 @@ over VTUNE is about 37 MHz at tt, about 380 counts at the window above.
 Every row of the specification and every row of the project's own was met
 in run E. These items of the plan's budgets and of the drawing stay open, each
 with its best figure. None changes a row of the specification. Band 2 (BAND
-high) is not characterised here; its open items are in signoff/pending.
+high) appears here only in the tuning curves; its rows are in the README
+and its open items in signoff/pending.
 
 | item | plan | best figure |
 |---|---|---|
