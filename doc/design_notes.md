@@ -1216,7 +1216,7 @@ These changes were tried after run E:
 | the dead-core run's step cap from 3 to 10 ps | 54k timepoints against 71k, COUNT 0 and PASS 0 at tt (`signoff sim`); a first stage running free toggles near 2.4 GHz, 40 points a period | yes |
 | the coverage bench as a command running both bands side by side at each corner, band 1 alone in a sample (commit 6ee399e) | the ranges of both bands and of sample 1 at tt equal the deck bench's to the Hz, but its clean-clone CI put 13 ngspice processes on the 8 cores for the first hour, each coverage run then took 25 to 27 CPU minutes against 21 to 22, and 54 minutes in it projected past 7200 s, so it was stopped | no, reverted |
 | START at 10 ns in place of 15, the whole run to 204 ns | DONE never rose: the REF_CLK reset synchroniser releases at 21.2 ns, so START is first sampled at 31.2 ns whatever its edge before that, and the gate still opens at 71 ns | no |
-| the trapezoidal rule at a 4 ps cap in the coverage bench | half the timepoints but more Newton iterations a point: 695 s of CPU for 50k points | no |
+| the trapezoidal rule at a 4 ps cap in the coverage bench, tt only | 695 s of CPU for 50,468 timepoints, about half the 2 ps gear run (about 13 ms a point in both); every code's range within 0.23 MHz of run E's, least overlap 67.59% against 67.55% | not yet: the other corners, the samples and the other benches were not run this way |
 | abstol 1e-10 in place of 1e-12 | 22% fewer iterations over the whole circuit's first 6 ns, start-up figures unchanged (t90 14.485 ns, dip 91.45%), but 4% over 40 ns of a coverage run, where the core has settled | no |
 
 Run E with the dead-core change alone would have ended its spec rows with
